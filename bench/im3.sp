@@ -1,0 +1,19 @@
+kasbb two-tone intermodulation
+.include bench/fixture.spice
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
+
+* 62.5 mv differential a tone at the input, 0.5 vppd a tone at the output
+vtonep1 sigp midp sin(0 31.25m 100k)
+vtonep2 midp scm sin(0 31.25m 110k)
+vtonen1 sign midn sin(0 -31.25m 100k)
+vtonen2 midn scm sin(0 -31.25m 110k)
+vshort short_drv 0 0
+vobs1 obs1_drv 0 0
+vobs2 obs2_drv 0 0
+
+.control
+tran 20n 110u 0 20n
+linearize v(outp) v(outn)
+wrdata im3.txt v(outp,outn)
+.endc
+.end

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 100e-6
+TONES = (100e3, 110e3)
+PRODUCTS = (90e3, 120e3)
+TONE_PEAK = 0.25
+TONE_TOLERANCE = 0.25
+MIN_SAMPLES_PER_PERIOD = 20
+STEP_TOLERANCE = 0.01
+RECORD_NAME = "im3.txt"
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+
+    time = []
+    value = []
+    numbers = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < 2:
+            raise RecordError(f"{path} line {number}: expected time and value columns, found {len(fields)} column")
+        try:
+            point = (float(fields[0]), float(fields[1]))
+        except ValueError:
+            raise RecordError(f"{path} line {number}: not a number in {line.strip()!r}")
+        if not all(np.isfinite(point)):
+            raise RecordError(f"{path} line {number}: non-finite value in {line.strip()!r}")
+        time.append(point[0])
+        value.append(point[1])
+        numbers.append(number)
+
+    if len(time) < 2:
+        raise RecordError(f"{path}: record holds {len(time)} points, too few to measure")
+    time = np.array(time)
+    value = np.array(value)
+
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        line = numbers[int(np.argmax(steps <= 0)) + 1]
+        raise RecordError(f"{path} line {line}: time does not increase")
+
+    # wrdata prints seven significant digits, so each time difference carries
+    # rounding of about 1e-6 of the time itself on top of the step tolerance
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    allowed = STEP_TOLERANCE * step + 1e-6 * np.max(np.abs(time))
+    worst = int(np.argmax(np.abs(steps - step)))
+    if abs(steps[worst] - step) > allowed:
+        raise RecordError(
+            f"{path} line {numbers[worst + 1]}: time step {steps[worst]:.4g} s differs from the mean "
+            f"{step:.4g} s; the deck must linearize before wrdata"
+        )
+    return time, value
+
+
+def last_period(time, value):
+    step = (time[-1] - time[0]) / (len(time) - 1)
+
+    highest = max(TONES + PRODUCTS)
+    if step * highest * MIN_SAMPLES_PER_PERIOD > 1:
+        raise RecordError(
+            f"time step {step:.4g} s gives {1 / (step * highest):.1f} samples per period at "
+            f"{highest / 1e3:g} kHz, at least {MIN_SAMPLES_PER_PERIOD} are needed"
+        )
+
+    count = int(round(PERIOD / step))
+    if abs(count * step - PERIOD) > STEP_TOLERANCE * step:
+        raise RecordError(f"time step {step:.4g} s does not divide the {PERIOD * 1e6:g} us period")
+
+    if len(time) < count + 1:
+        raise RecordError(
+            f"record spans {(time[-1] - time[0]) * 1e6:.2f} us, the last {PERIOD * 1e6:g} us are needed"
+        )
+
+    samples = value[-count:]
+    return samples - np.mean(samples)
+
+
+def amplitudes(samples, frequencies):
+    count = len(samples)
+    spectrum = np.fft.rfft(samples)
+    result = []
+    for frequency in frequencies:
+        index = int(round(frequency * PERIOD))
+        if abs(frequency * PERIOD - index) > 1e-9 or index >= count // 2:
+            raise RecordError(f"{frequency / 1e3:g} kHz is not a bin of a {count}-point {PERIOD * 1e6:g} us record")
+        result.append(2 * abs(spectrum[index]) / count)
+    return np.array(result)
+
+
+def check_tones(tone_amplitudes):
+    for frequency, amplitude in zip(TONES, tone_amplitudes):
+        if abs(amplitude - TONE_PEAK) > TONE_TOLERANCE * TONE_PEAK:
+            raise RecordError(
+                f"tone at {frequency / 1e3:g} kHz is {amplitude * 1e3:.1f} mV peak at the output, expected "
+                f"{TONE_PEAK * 1e3:g} mV within {TONE_TOLERANCE * 100:g} %; the bench drive level is wrong"
+            )
+
+
+def im3_dbc(tone_amplitudes, product_amplitudes):
+    # worst product over weaker tone, the pessimistic pairing
+    return 20 * np.log10(np.max(product_amplitudes) / np.min(tone_amplitudes))
+
+
+def measure(path):
+    time, value = read_record(path)
+    samples = last_period(time, value)
+    tone_amplitudes = amplitudes(samples, TONES)
+    product_amplitudes = amplitudes(samples, PRODUCTS)
+    check_tones(tone_amplitudes)
+    if np.min(product_amplitudes) <= 0:
+        raise RecordError("a product bin is exactly zero, the record cannot come from a simulation")
+    return tone_amplitudes, product_amplitudes, im3_dbc(tone_amplitudes, product_amplitudes)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="two-tone IM3 of the im3 bench record")
+    parser.add_argument("record", nargs="?", help=f"wrdata record (default $SIGNOFF_DIR/{RECORD_NAME})")
+    arguments = parser.parse_args(argv)
+
+    path = arguments.record
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("im3_post: error: SIGNOFF_DIR is not set and no record was given", file=sys.stderr)
+            return 1
+        path = os.path.join(folder, RECORD_NAME)
+
+    try:
+        tone_amplitudes, product_amplitudes, result = measure(path)
+    except RecordError as error:
+        print(f"im3_post: error: {error}", file=sys.stderr)
+        return 1
+
+    weaker = np.min(tone_amplitudes)
+    levels = 20 * np.log10(product_amplitudes / weaker)
+    print(
+        f"tones {tone_amplitudes[0] * 1e3:.1f} mV and {tone_amplitudes[1] * 1e3:.1f} mV peak, "
+        f"products {levels[0]:.1f} dBc ({PRODUCTS[0] / 1e3:g} kHz) and {levels[1]:.1f} dBc ({PRODUCTS[1] / 1e3:g} kHz)"
+    )
+    print(f"im3_dbc = {result:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

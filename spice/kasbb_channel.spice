@@ -1,0 +1,17 @@
+.subckt kasbb_channel inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd vss
+
+xbias ibias ib1 ib2 vcm vdd vss kasbb_bias
+xmux inp inn xinp xinn s1p s1n s2p s2n testp testn short obs1 obs2 vdd vss kasbb_testmux
+xs1 xinp xinn s1p s1n vcm ib1 vdd vss kasbb_stage1
+xs2 s1p s1n outp outn vcm ib2 vdd vss kasbb_stage2
+
+* wire loads of the routes between blocks
+cwx1 xinp vss 30f
+cwx2 xinn vss 30f
+cws1 s1p vss 50f
+cws2 s1n vss 50f
+cwi1 ib1 vss 20f
+cwi2 ib2 vss 20f
+cwvc vcm vss 60f
+
+.ends kasbb_channel

@@ -1,0 +1,37 @@
+.subckt kasbb_stage1 inp inn outp outn vcm ib vdd vss
+xrc inp inn sb sa outp outn vss kasbb_stage1_rc
+xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
+.ends kasbb_stage1
+
+* the loop testbench opens the loop between this network and the ota
+.subckt kasbb_stage1_rc inp inn sb sa outp outn vss
+
+* r1 2.87 k, the 50 ohm source and the series switch make up 3.0 k
+xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=11.45
+xr1b inn xb vss sky130_fd_pr__res_high_po w=1.41 l=11.45
+
+* r2 12 k, gain of 4
+xr2a xa outn vss sky130_fd_pr__res_high_po w=1.41 l=50.9
+xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
+
+* r3 2.4 k
+xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=9.21
+xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=9.21
+
+* c1 floating, two halves with opposite bottom plates
+xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=94.45 l=94.45
+xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=94.45 l=94.45
+
+* c2, bottom plate on the output
+xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=78.11 l=78.11
+xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=78.11 l=78.11
+
+* wire and bottom plate loads, metal3 at 12 af/um2
+cwxa xa vss 140f
+cwxb xb vss 140f
+cwsa sa vss 15f
+cwsb sb vss 15f
+cwoa outn vss 110f
+cwob outp vss 110f
+
+.ends kasbb_stage1_rc

@@ -1,0 +1,216 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "bench" / "im3_post.py"
+
+spec = importlib.util.spec_from_file_location("im3_post", SCRIPT)
+im3_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(im3_post)
+
+STEP = 100e-9
+SETTLING = 10e-6
+
+
+def two_tone(components, offset=0.0, start=0.0, step=STEP, stop=SETTLING + 100e-6):
+    time = start + step * np.arange(int(round((stop - start) / step)) + 1)
+    value = np.full_like(time, offset)
+    for index, (frequency, amplitude) in enumerate(components):
+        value += amplitude * np.sin(2 * np.pi * frequency * time + 0.7 * index)
+    return time, value
+
+
+def standard(tone_100=0.25, tone_110=0.25, product_90=2.5e-3, product_120=0.25e-3):
+    return [(100e3, tone_100), (110e3, tone_110), (90e3, product_90), (120e3, product_120)]
+
+
+def write_record(path, time, value):
+    # same layout as ngspice wrdata
+    with open(path, "w") as handle:
+        for point in zip(time, value):
+            handle.write(" % e % e \n" % point)
+    return path
+
+
+def expected_dbc(product, tone):
+    return 20 * math.log10(product / tone)
+
+
+# known answers
+
+def test_known_products(tmp_path):
+    path = write_record(tmp_path / "im3.txt", *two_tone(standard()))
+    tones, products, result = im3_post.measure(path)
+    assert tones == pytest.approx([0.25, 0.25], rel=1e-4)
+    assert products == pytest.approx([2.5e-3, 0.25e-3], rel=1e-3)
+    assert result == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("product_90, product_120", [(2.5e-3, 0.25e-3), (0.25e-3, 2.5e-3)])
+def test_worst_product_either_side(tmp_path, product_90, product_120):
+    record = two_tone(standard(product_90=product_90, product_120=product_120))
+    path = write_record(tmp_path / "im3.txt", *record)
+    assert im3_post.measure(path)[2] == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("tone_100, tone_110", [(0.25, 0.2), (0.2, 0.25)])
+def test_weaker_tone_is_reference(tmp_path, tone_100, tone_110):
+    record = two_tone(standard(tone_100=tone_100, tone_110=tone_110, product_90=0.25e-3, product_120=0.1e-3))
+    path = write_record(tmp_path / "im3.txt", *record)
+    assert im3_post.measure(path)[2] == pytest.approx(expected_dbc(0.25e-3, 0.2), abs=0.1)
+
+
+def test_settling_and_offset_ignored(tmp_path):
+    clean = im3_post.measure(write_record(tmp_path / "clean.txt", *two_tone(standard())))[2]
+
+    time, value = two_tone(standard(), offset=0.05)
+    settling = time < SETTLING
+    value[settling] += 0.4 * np.sin(2 * np.pi * 37e3 * time[settling]) + 0.3 * np.exp(-time[settling] / 1e-6)
+    result = im3_post.measure(write_record(tmp_path / "settling.txt", time, value))[2]
+    assert result == pytest.approx(clean, abs=0.01)
+
+
+def test_direct_dft_agrees(tmp_path):
+    time, value = two_tone(standard())
+    samples = im3_post.last_period(time, value)
+    window = time[-len(samples):]
+    direct = [2 * abs(np.sum(samples * np.exp(-2j * np.pi * frequency * window))) / len(samples)
+              for frequency in (90e3, 120e3)]
+    assert im3_post.amplitudes(samples, (90e3, 120e3)) == pytest.approx(direct, rel=1e-9)
+
+
+# wrong stimulus
+
+@pytest.mark.parametrize("level", [0.125, 0.4])
+def test_wrong_tone_level(tmp_path, level):
+    path = write_record(tmp_path / "im3.txt", *two_tone(standard(tone_110=level)))
+    with pytest.raises(im3_post.RecordError, match="drive level"):
+        im3_post.measure(path)
+
+
+def test_swapped_frequencies(tmp_path):
+    components = [(90e3, 0.25), (120e3, 0.25), (100e3, 2.5e-3), (110e3, 0.25e-3)]
+    path = write_record(tmp_path / "im3.txt", *two_tone(components))
+    with pytest.raises(im3_post.RecordError, match="drive level"):
+        im3_post.measure(path)
+
+
+# broken records
+
+def break_missing(path, lines):
+    pass
+
+
+def break_empty(path, lines):
+    path.write_text("")
+
+
+def break_short(path, lines):
+    path.write_text("".join(lines[:600]))
+
+
+def break_cut_line(path, lines):
+    path.write_text("".join(lines[:-1]) + lines[-1][:8])
+
+
+def break_garbled(path, lines):
+    lines[500] = " 5.000000e-05 abc \n"
+    path.write_text("".join(lines))
+
+
+def break_single_column(path, lines):
+    path.write_text("".join(line.split()[0] + "\n" for line in lines))
+
+
+def break_nonuniform(path, lines):
+    time, value = two_tone(standard())
+    time = time + 0.3 * STEP * np.sin(np.arange(len(time)))
+    write_record(path, time, value)
+
+
+def break_nan(path, lines):
+    lines[700] = " 7.000000e-05 nan \n"
+    path.write_text("".join(lines))
+
+
+def break_repeated_time(path, lines):
+    lines[300] = lines[299]
+    path.write_text("".join(lines))
+
+
+def break_coarse_step(path, lines):
+    write_record(path, *two_tone(standard(), step=1e-6))
+
+
+def break_odd_step(path, lines):
+    write_record(path, *two_tone(standard(), step=0.3e-6 / 1.001))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (break_missing, "cannot read"),
+    (break_empty, "too few"),
+    (break_short, "last 100 us"),
+    (break_cut_line, "column"),
+    (break_garbled, "not a number"),
+    (break_single_column, "column"),
+    (break_nonuniform, "linearize"),
+    (break_nan, "non-finite"),
+    (break_repeated_time, "does not increase"),
+    (break_coarse_step, "samples per period"),
+    (break_odd_step, "does not divide"),
+])
+def test_broken_record(tmp_path, damage, message):
+    good = write_record(tmp_path / "good.txt", *two_tone(standard()))
+    path = tmp_path / "im3.txt"
+    damage(path, good.read_text().splitlines(keepends=True))
+    with pytest.raises(im3_post.RecordError, match=message):
+        im3_post.measure(path)
+
+
+# command line
+
+def run_script(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figure_lines(stdout):
+    return [line for line in stdout.splitlines() if line.startswith("im3_dbc")]
+
+
+def test_script_prints_figure(tmp_path):
+    write_record(tmp_path / "im3.txt", *two_tone(standard()))
+    completed = run_script(tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    figures = figure_lines(completed.stdout)
+    assert len(figures) == 1
+    name, value = figures[0].split("=")
+    assert name.strip() == "im3_dbc"
+    assert float(value) == pytest.approx(-40.0, abs=0.1)
+    assert "mV" in completed.stdout and "(120 kHz)" in completed.stdout
+
+
+def test_script_fails_on_garbled_record(tmp_path):
+    lines = write_record(tmp_path / "good.txt", *two_tone(standard())).read_text().splitlines(keepends=True)
+    break_garbled(tmp_path / "im3.txt", lines)
+    completed = run_script(tmp_path)
+    assert completed.returncode != 0
+    assert not figure_lines(completed.stdout)
+    assert "not a number" in completed.stderr
+
+
+def test_script_without_folder(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    completed = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                               capture_output=True, text=True, timeout=60)
+    assert completed.returncode != 0
+    assert not figure_lines(completed.stdout)
+    assert "SIGNOFF_DIR" in completed.stderr
