@@ -37,14 +37,23 @@ foreach case 1 2 3 4
   let cm2 = (v(outp)+v(outn))/2
   meas tran cm1_end avg cm1 from=18u to=20u
   meas tran cm2_end avg cm2 from=18u to=20u
+  let vcm_end = v(vcm)[length(v(vcm))-1]
+  let stuck1 = abs(cm1_end - vcm_end)
+  let stuck2 = abs(cm2_end - vcm_end)
+  let stuck = (stuck1 + stuck2 + abs(stuck1 - stuck2))/2
   let err1 = abs(cm1 - cm1_end)
   let err2 = abs(cm2 - cm2_end)
-  let err = max(err1, err2)
+  let err = (err1 + err2 + abs(err1 - err2))/2
   let start_err = err[0]
   echo "case $case starts $&start_err v away"
-  meas tran settle when err=0.01 cross=last
-  let settle_us = settle*1e6
-  echo "case $case settles in $&settle_us us"
+  if stuck > 0.025
+    echo "case $case ends $&stuck v away from vcm and never settles within the run"
+    let settle_us = 20
+  else
+    meas tran settle when err=0.01 cross=last
+    let settle_us = settle*1e6
+    echo "case $case settles in $&settle_us us"
+  end
   if settle_us > settle_worst
     let settle_worst = settle_us
   end

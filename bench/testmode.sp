@@ -20,40 +20,35 @@ optran 1 1 1 0 1u 0
 save xdut.s1p xdut.s1n outp outn testp testn
 tran 1n 30u 0 10n
 
-let s1 = v(xdut.s1p)-v(xdut.s1n)
-let s2 = v(outp)-v(outn)
-let test = v(testp)-v(testn)
+let s1_uv = (v(xdut.s1p)-v(xdut.s1n))*1e6
+let s2_uv = (v(outp)-v(outn))*1e6
+let test_uv = (v(testp)-v(testn))*1e6
 let s1_cm = (v(xdut.s1p)+v(xdut.s1n))/2
 let s2_cm = (v(outp)+v(outn))/2
 let test_cm = (v(testp)+v(testn))/2
 
 * last 3 us of each phase
-meas tran s1_normal avg s1 from=7u to=10u
-meas tran s2_normal avg s2 from=7u to=10u
-meas tran test1 avg test from=17u to=20u
+meas tran s1_normal_uv avg s1_uv from=7u to=10u
+meas tran s2_normal_uv avg s2_uv from=7u to=10u
+meas tran test1_uv avg test_uv from=17u to=20u
 meas tran test1_cm avg test_cm from=17u to=20u
 meas tran s1_cm_test avg s1_cm from=17u to=20u
-meas tran test2 avg test from=27u to=30u
+meas tran test2_uv avg test_uv from=27u to=30u
 meas tran test2_cm avg test_cm from=27u to=30u
 meas tran s2_cm_test avg s2_cm from=27u to=30u
 
-let error1 = abs(test1-s1_normal)
-let error2 = abs(test2-s2_normal)
-let match = max(error1,error2)*1e6
-let s1_normal_uv = s1_normal*1e6
-let s2_normal_uv = s2_normal*1e6
-let test1_uv = test1*1e6
-let test2_uv = test2*1e6
-let s1_gain_ratio = test1/s1_normal
-echo "s1_normal_uv = $&s1_normal_uv"
-echo "s2_normal_uv = $&s2_normal_uv"
-echo "test1_uv = $&test1_uv"
-echo "test2_uv = $&test2_uv"
-echo "s1_gain_ratio = $&s1_gain_ratio"
+* the ratio means little once the offset nears the mode-to-mode error
+if abs(s1_normal_uv) > 10
+  let ratio = test1_uv/s1_normal_uv
+  echo "s1_gain_ratio = $&ratio"
+else
+  echo "no stage-1 gain ratio, normal-mode stage-1 offset below 10 uV"
+end
 
-* the tester load drops about 1.4 mV across the observe path, far more means an open path
+* the tester load drops about 1.4 mV across a closed observe path, so more means an open one
 let gap1 = abs(test1_cm-s1_cm_test)
 let gap2 = abs(test2_cm-s2_cm_test)
+let match = max(abs(test1_uv-s1_normal_uv), abs(test2_uv-s2_normal_uv))
 if gap1 > 10m
   echo "test pin not connected to stage 1, common mode off by $&gap1 V"
 else

@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIG = signoff/kasbb.toml
+BENCHES = ac ota loop cmstart im3 noise offset testmode supply
+
+.PHONY: run test pytest signoff
+
+run:
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/run.$$bench.log 2>&1 || { cat build/run.$$bench.log; exit 1; }; \
+	done
+	@head -2 build/signoff/kasbb.sim.ac/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/kasbb.sim.$$bench/spec/table.md; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: pytest signoff
