@@ -3,7 +3,8 @@ kasbb loop gain by double injection
 .csparam supply = {vdd}
 
 * channel assembled from its blocks
-* both stages are split into network and ota so that every loop can be opened
+* both stages are split into network and ota so that every loop can be opened.
+* the ota output pins are the differential probe nodes and its sense pins the common-mode ones.
 xbias ibias ib1 ib2 vcm vdd 0 kasbb_bias
 xmux inp inn xinp xinn s1p s1n outp outn testp testn short obs1 obs2 vdd 0 kasbb_testmux
 xrc1 xinp xinn sb1 sa1 s1p s1n 0 kasbb_stage1_rc
@@ -11,7 +12,7 @@ xota1 sb1 sa1 probe_dm1n probe_dm1p probe_cm1n probe_cm1p vcm ib1 vdd 0 kasbb_ot
 xrc2 s1p s1n sb2 sa2 outp outn 0 kasbb_stage2_rc
 xota2 sb2 sa2 probe_dm2n probe_dm2p probe_cm2n probe_cm2p vcm ib2 vdd 0 kasbb_ota
 
-* route loads, the same as in kasbb_channel
+* route loads, kept equal to those in kasbb_channel
 cwx1 xinp 0 30f
 cwx2 xinn 0 30f
 cws1 s1p 0 50f
@@ -19,6 +20,8 @@ cws2 s1n 0 50f
 cwi1 ib1 0 20f
 cwi2 ib2 0 20f
 cwvc vcm 0 60f
+
+* an idle probe is a short and an open, so only the loop under test is broken
 
 * differential probes, between the ota outputs and the network
 vdm1p probe_dm1p s1p dc 0 ac 0
@@ -62,7 +65,7 @@ foreach loop dm1 dm2 cm1 cm2
   let pm_{$loop} = 1e4
   let fc_{$loop} = 0
   let gain_{$loop} = 0
-  let missing_{$loop} = 0
+  let failed_{$loop} = 0
 end
 
 * normal, then short with stage 1 observed, then short with stage 2 observed
@@ -97,7 +100,8 @@ foreach mode normal observe1 observe2
     let i_curr = ({$current_run}.i(v{$loop}p) + s*{$current_run}.i(v{$loop}n))/2
     destroy $voltage_run $current_run
 
-    * tian, visvanathan, hantgan and kundert, "striving for small-signal stability", 2001
+    * loop gain after tian, visvanathan, hantgan and kundert, "striving for small-signal stability",
+    * ieee circuits and devices magazine, 2001
     * t is positive at low frequency for negative feedback, so the margin is 180 plus its phase at unity
     let tian = 2*(i_volt*v_curr - v_volt*i_curr) + v_volt + i_curr
     let loop_gain = tian/(1 - tian)
@@ -118,19 +122,28 @@ foreach mode normal observe1 observe2
     let unity = freq_low*exp(fraction*ln(freq_high/freq_low))
     let masked = crossing*margin + 1e4*(1 - crossing)
     let pm_mode = vecmin(masked)
+    let pm_high = vecmax(crossing*margin - 1e4*(1 - crossing))
     let fc_mode = vecmax((masked eq pm_mode)*unity)
     let gain_mode = gain_db[0]
 
+    * the cm loops start near -180 degrees and still have a valid margin, because with the sense
+    * ports open the network closes a positive common-mode loop through the ota inputs.
+    * a margin above 180 degrees cannot be told from an unstable loop, so it voids the figure.
     if vecmax(crossing) eq 0
       echo "error: $loop loop gain never crosses unity between 1 kHz and 1 GHz in $mode mode"
-      let missing_{$loop} = 1
+      let failed_{$loop} = 1
     else
-      echo "pm_{$loop}_{$mode}_deg = $&pm_mode"
-      let pm_worst = pm_{$loop}
-      if pm_mode lt pm_worst
-        let pm_{$loop} = pm_mode
-        let fc_{$loop} = fc_mode/1e6
-        let gain_{$loop} = gain_mode
+      if pm_high gt 180
+        echo "error: $loop loop gain crosses unity with a margin above 180 degrees in $mode mode"
+        let failed_{$loop} = 1
+      else
+        echo "pm_{$loop}_{$mode}_deg = $&pm_mode"
+        let pm_worst = pm_{$loop}
+        if pm_mode lt pm_worst
+          let pm_{$loop} = pm_mode
+          let fc_{$loop} = fc_mode/1e6
+          let gain_{$loop} = gain_mode
+        end
       end
     end
   end
@@ -138,13 +151,13 @@ foreach mode normal observe1 observe2
   let mode_index = mode_index + 1
 end
 
-* worst mode of each loop, none where a crossing was missing
+* worst mode of each loop, none where a mode failed
 foreach loop dm1 dm2 cm1 cm2
-  let missing = missing_{$loop}
+  let failed = failed_{$loop}
   let pm_worst = pm_{$loop}
   let fc_worst = fc_{$loop}
   let gain_worst = gain_{$loop}
-  if missing eq 0
+  if failed eq 0
     echo "pm_{$loop}_deg = $&pm_worst"
     echo "fc_{$loop}_mhz = $&fc_worst"
     echo "gain_1k_{$loop}_db = $&gain_worst"

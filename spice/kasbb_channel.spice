@@ -1,7 +1,7 @@
 .subckt kasbb_channel inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd vss
 
 xbias ibias ib1 ib2 vcm vdd vss kasbb_bias
-xmux inp inn xinp xinn s1p s1n s2p s2n testp testn short obs1 obs2 vdd vss kasbb_testmux
+xmux inp inn xinp xinn s1p s1n outp outn testp testn short obs1 obs2 vdd vss kasbb_testmux
 xs1 xinp xinn s1p s1n vcm ib1 vdd vss kasbb_stage1
 xs2 s1p s1n outp outn vcm ib2 vdd vss kasbb_stage2
 

@@ -52,7 +52,7 @@ xcs2 sensen cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xme tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85 ps=106
 xmea cmg cms tailc tailc sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=8 ad=11.6 as=14.5 pd=85 ps=106
 xmeb cmr vcm tailc tailc sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=8 ad=11.6 as=14.5 pd=85 ps=106
-xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=5 nf=1 ad=1.81 as=1.81 pd=13.1 ps=13.1
-xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=5 nf=1 ad=1.81 as=1.81 pd=13.1 ps=13.1
+xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8 w=6.05 l=5 nf=1 ad=1.75 as=1.75 pd=12.7 ps=12.7
+xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=6.05 l=5 nf=1 ad=1.75 as=1.75 pd=12.7 ps=12.7
 
 .ends kasbb_ota

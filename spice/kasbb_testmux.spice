@@ -40,14 +40,15 @@ xr_obs1_p s1p isolated1_p vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xr_obs1_n s1n isolated1_n vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xr_obs2_p s2p isolated2_p vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xr_obs2_n s2n isolated2_n vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-* 4 um switches, path 2.7 kohm at ss
-xn_obs1_p isolated1_p obs1_on testp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_obs1_p isolated1_p obs1_bar testp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_obs1_n isolated1_n obs1_on testn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_obs1_n isolated1_n obs1_bar testn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_obs2_p isolated2_p obs2_on testp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_obs2_p isolated2_p obs2_bar testp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_obs2_n isolated2_n obs2_on testn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_obs2_n isolated2_n obs2_bar testn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the tester draws 0.5 ua through each path, so ron mismatch shows as offset
+* 16 um nfets keep ron small and its mismatch to a few ohm
+xn_obs1_p isolated1_p obs1_on testp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+xp_obs1_p isolated1_p obs1_bar testp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_obs1_n isolated1_n obs1_on testn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+xp_obs1_n isolated1_n obs1_bar testn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_obs2_p isolated2_p obs2_on testp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+xp_obs2_p isolated2_p obs2_bar testp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_obs2_n isolated2_n obs2_on testn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+xp_obs2_n isolated2_n obs2_bar testn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends

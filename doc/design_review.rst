@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A long pfet_01v8 pair at 50 uA needs about 1.46 V of Vsg at slow, which puts its common source above the 1.62 V supply with the inputs at 0.486 V.
+     - blocks every row
+     - Short, wide pair (640/0.2 um, 128 um2) in weak inversion with its n-well on the common source. The ota bench shows 0.20 V across the tail at slow.
+     - ota bench operating-point table at tt, slow and fast (ota_sat_margin_mv), ota_gain and f3db rows
+   * - R2
+     - The internal short removed the 50 ohm source and the series switch from R1, so the stage-1 offset gain moved from 5.00 to about 5.12 and the test-pin error reached 250 uV.
+     - blocks testmode_offset
+     - The short joins xinp and xinn through replica switches and 50 ohm, so R1 differs by at most 6 ohm between modes. Isolation resistors are 1.41 um wide.
+     - testmode_offset row (20 samples) and the s1_gain_ratio figure of the testmode bench
+   * - R3
+     - With the sense resistors tied to the outputs inside the OTA, no probe can open the common-mode loop.
+     - blocks pm_cmfb rows
+     - kasbb_ota has sensep and sensen ports, strapped to the outputs by the stage netlists. The RC network is a subcircuit of its own, so the loop bench opens either loop.
+     - pm_cmfb1 and pm_cmfb2 rows from the loop bench
+   * - R4
+     - With both outputs at vdd, a fixed share of the first-stage load holds the first-stage outputs low and the CMFB cannot recover.
+     - blocks cmfb_settle
+     - The first-stage loads are set by the CMFB alone, and a 5 uA pfet bleed pulls each first-stage output up.
+     - cmfb_settle row (each stage forced to each rail), and the planted fault cmfb_inputs_swapped
+   * - R5
+     - A source common mode taken from the vcm net loads its 210 kohm divider, so vcm steps between the normal and short modes.
+     - costs margin
+     - Every testbench takes the source common mode from its own 0.3 vdd source (bench/fixture.spice). vcm drives gates only.
+     - every bench through the shared fixture, testmode_offset row
+   * - R6
+     - With gm1 near 0.3 mS and gm3/gm1 of 0.86 the OTA noise gives about 56 uV at 27 C.
+     - blocks noise
+     - gm1 of 0.78 mS at 50 uA, and loads at 0.45 V overdrive on 50 um2, so gm3/gm1 is about 0.3. Load flicker still dominates the OTA noise.
+     - noise row at 27 and 85 C, ota bench noise figures vn_10k_nv and vn_100k_nv
+   * - R7
+     - The offset budget assumed gm3/gm1 of 0.4 while the plan gave 0.86, so the 1.5 mV stretch failed in one seed in four.
+     - costs margin
+     - Same load sizing as R6.
+     - offset_sigma row and its stretch row (30 samples)
+   * - R8
+     - The testmode bench drives the multiplexer from ideal sources, so the controller's reset state and edges never reach ngspice.
+     - minor for locked rows
+     - Not fixed yet. The bench says that its controls are testbench sources. The controller does not exist, and the item is on the pending list.
+     - testmode bench message, pending item testmode_cosim
+   * - R9
+     - The series switches conduct through the nfet alone at 0.3 vdd, and their Ron modulation uses most of the IM3 margin at slow.
+     - costs margin
+     - Series and replica switches are 40/0.15 um nfets (46 ohm at slow).
+     - im3 row at slow, testmode_offset row
+   * - R10
+     - A 5/1 um pfet diode at 10 uA puts ib at 0.29 V at slow, below what the kasbb_bias sink needs, and the CMFB pair cannot accept 0.486 V.
+     - blocks every row at slow
+     - The ib diode is 10/0.5 um (ib at 0.43 V at slow), and the error-amplifier pair is 80/0.18 um.
+     - ota bench ota_ib_node_v and operating-point table at slow, pm_cmfb rows
+   * - S1
+     - The -3 dB and offset rows must hold with the OTAs extracted, but the only configuration is of kind models, so a layout that shifts the corner by 1 % would pass unseen.
+     - blocks f3db_typ and offset_sigma as specified
+     - Not built yet. An analog configuration with kasbb_ota drawn will run ac and offset with both OTAs extracted. Until then both rows are judged on the schematic, and the pending list says so.
+     - pending item extracted_configuration
+   * - S2
+     - With a two-flop csn synchroniser, two sclk cycles after csn rises cannot apply a frame, so the channel stays in normal mode.
+     - blocks test mode
+     - Not built yet. The controller will require at least four sclk cycles with csn high after every frame, and its cocotb bench will stop sclk after exactly that minimum.
+     - pending item kasbb_testctl
