@@ -35,11 +35,11 @@ xr_short_p replica_p junction vss sky130_fd_pr__res_high_po w=1.41 l=0.96 mult=1
 xr_short_n replica_n junction vss sky130_fd_pr__res_high_po w=1.41 l=0.96 mult=10 m=10
 
 * observe paths
-* 2 kohm isolation, 1.41 um wide to keep head mismatch small
-xr_obs1_p s1p isolated1_p vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xr_obs1_n s1n isolated1_n vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xr_obs2_p s2p isolated2_p vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xr_obs2_n s2n isolated2_n vss sky130_fd_pr__res_high_po w=1.41 l=7.48
+* 2 kohm isolation, 2.85 um wide so head and body mismatch stay near 10 ohm
+xr_obs1_p s1p isolated1_p vss sky130_fd_pr__res_high_po w=2.85 l=15.3
+xr_obs1_n s1n isolated1_n vss sky130_fd_pr__res_high_po w=2.85 l=15.3
+xr_obs2_p s2p isolated2_p vss sky130_fd_pr__res_high_po w=2.85 l=15.3
+xr_obs2_n s2n isolated2_n vss sky130_fd_pr__res_high_po w=2.85 l=15.3
 * the tester draws 0.5 ua through each path, so ron mismatch shows as offset
 * 16 um nfets keep ron small and its mismatch to a few ohm
 xn_obs1_p isolated1_p obs1_on testp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
