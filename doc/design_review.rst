@@ -40,7 +40,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R6
      - With gm1 near 0.3 mS and gm3/gm1 of 0.86 the OTA noise gives about 56 uV at 27 C.
      - blocks noise
-     - gm1 of 0.78 mS at 50 uA, and loads at 0.45 V overdrive on 50 um2, so gm3/gm1 is about 0.3. Load flicker still dominates the OTA noise.
+     - gm1 of 0.82 mS at 50 uA, and loads at 0.5 V overdrive on 50 um2, so gm3/gm1 is 0.26. Load flicker still dominates the OTA noise.
      - noise row at 27 and 85 C, ota bench noise figures vn_10k_nv and vn_100k_nv
    * - R7
      - The offset budget assumed gm3/gm1 of 0.4 while the plan gave 0.86, so the 1.5 mV stretch failed in one seed in four.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R10
      - A 5/1 um pfet diode at 10 uA puts ib at 0.29 V at slow, below what the kasbb_bias sink needs, and the CMFB pair cannot accept 0.486 V.
      - blocks every row at slow
-     - The ib diode is 10/0.5 um (ib at 0.43 V at slow), and the error-amplifier pair is 80/0.18 um.
+     - The ib diode is 10/0.5 um (ib at 0.43 V at slow), and the error-amplifier pair is 240/0.18 um with 84 mV across its tail at slow.
      - ota bench ota_ib_node_v and operating-point table at slow, pm_cmfb rows
    * - S1
      - The -3 dB and offset rows must hold with the OTAs extracted, but the only configuration is of kind models, so a layout that shifts the corner by 1 % would pass unseen.

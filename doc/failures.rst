@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry gives the failure as it was seen in a simulation, its cause and the fix.
+
+Short input pair had no gain
+----------------------------
+
+An input pair of 750/0.15 um reached an intrinsic gain of only 5 to 11 in a one-device sweep, so the OTA could not reach 60 dB at fast. The pfet_01v8 output resistance collapses below L of 0.2 um. The pair is now 640/0.2 um, and a pfet cascode with its gate on vss sits on each pair drain. The OTA then gives 79 dB at fast in the ota bench.
+
+Noise over its limit at 85 C
+----------------------------
+
+The first loads (12/3 um nfets, 0.3 V overdrive) gave 45.6 uV of input noise at 85 C in the noise bench. Flicker noise of the loads was 30 % of the output noise power, because gm3/gm1 was 0.4 on 36 um2. The loads are now 10/5 um at 0.5 V overdrive (gm3/gm1 of 0.26 on 50 um2), which brings the figure to 39 uV.
+
+CMFB pair in triode at fast
+---------------------------
+
+With the higher load overdrive, the load gate rose to 1.12 V at fast, above the drain limit of a 120/0.15 um error-amplifier pair whose source sat at only 1.19 V. The output common mode then missed vcm by 44 mV. The pair is now 240/0.18 um, whose higher threshold at fast keeps 90 mV of margin while the tail keeps 84 mV at slow.
+
+Bleed dominated part of the offset
+----------------------------------
+
+A regression of 30 mismatch samples of one OTA showed 0.41 mV of its 0.80 mV offset coming from the 5/0.5 um bleed sources, whose 5 mV threshold mismatch reaches the first-stage outputs at full gm. Each bleed now has 19 kohm of res_high_po in its source, which cuts that share to 0.11 mV at 2 uA of bleed.
+
+Test-pin error from the common-mode offset
+------------------------------------------
+
+The testmode bench reached 89 uV of its 100 uV limit. The CMFB pair mismatch (2.9 mV sigma of output common mode) drives current through R1 and R2 in normal mode but not with the input short, and the 1.41 um isolation resistors mismatched by about 20 ohm under the tester current. The error-amplifier pair was doubled in area, the diode ratio retuned so the output common mode lands within 1 mV of vcm at every corner, and the isolation resistors widened to 2.85 um. The worst of 20 samples is now 53 uV.
+
+Stage-2 observe path left open
+------------------------------
+
+The first channel netlist tied the multiplexer's stage-2 inputs to nets that nothing drove, so the test pin floated in stage-2 observe. The testmode bench caught it because it compares the test-pin common mode with the observed stage's and voids the run on a gap. The multiplexer now takes outp and outn.
+
+Settling measured against a latched output
+------------------------------------------
+
+The first cmstart bench measured settling against the common mode at the end of the run, so an amplifier latched at a rail read as settled at once. The bench now compares the final common mode with vcm, and a run that ends more than 25 mV away reports the whole 20 us window.
