@@ -6,7 +6,7 @@ xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
 * the loop testbench opens the loop between this network and the ota
 .subckt kasbb_stage1_rc inp inn sb sa outp outn vss
 
-* r1 2.87 k, the 50 ohm source and the series switch make up 3.0 k
+* r1 2.92 k, the 50 ohm source and the 34 ohm series switch make up 3.0 k
 xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=11.45
 xr1b inn xb vss sky130_fd_pr__res_high_po w=1.41 l=11.45
 
