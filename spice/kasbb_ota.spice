@@ -31,12 +31,15 @@ xr5a vdd bleed1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr5b vdd bleed2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * second stage, 250 ua a side
+* 40/0.5 gives 2.8 ms at 0.13 v of vdsat, so the output reaches 0.24 v at slow
 xm6 outp x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5
 xm7 outn x2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5
+* 50 units of the bias mirror
 xm8 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=25 ad=34.8 as=37.7 pd=270 ps=290
 xm9 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=25 ad=34.8 as=37.7 pd=270 ps=290
 
-* miller compensation, 2.45 pf and 1.1 kohm a side
+* miller compensation, 2.45 pf a side
+* 1.1 kohm, about three times 1/gm6, puts the zero in the left half plane
 * two plates a side, since the drawn mim plate stops at 30 um
 xcc1a z1 outp sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 xcc1b z1 outp sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
