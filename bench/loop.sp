@@ -12,14 +12,7 @@ xota1 sb1 sa1 probe_dm1n probe_dm1p probe_cm1n probe_cm1p vcm ib1 vdd 0 kasbb_ot
 xrc2 s1p s1n sb2 sa2 outp outn 0 kasbb_stage2_rc
 xota2 sb2 sa2 probe_dm2n probe_dm2p probe_cm2n probe_cm2p vcm ib2 vdd 0 kasbb_ota
 
-* route loads, kept equal to those in kasbb_channel
-cwx1 xinp 0 30f
-cwx2 xinn 0 30f
-cws1 s1p 0 50f
-cws2 s1n 0 50f
-cwi1 ib1 0 20f
-cwi2 ib2 0 20f
-cwvc vcm 0 60f
+xroutes xinp xinn s1p s1n ib1 ib2 vcm 0 kasbb_routes
 
 * an idle probe is a short and an open, so only the loop under test is broken
 

@@ -4,7 +4,7 @@ vcm vcm 0 {0.3*vdd}
 iref ib 0 10u
 xdut inp inn outp outn outp outn vcm ib vdd 0 kasbb_ota
 
-* dc feedback only, through 1 mh-scale chokes
+* dc feedback only, through 1 meg-henry chokes
 lfbp outp inn 1e6
 lfbn outn inp 1e6
 cinp inp drive 10

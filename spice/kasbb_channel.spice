@@ -4,8 +4,12 @@ xbias ibias ib1 ib2 vcm vdd vss kasbb_bias
 xmux inp inn xinp xinn s1p s1n outp outn testp testn short obs1 obs2 vdd vss kasbb_testmux
 xs1 xinp xinn s1p s1n vcm ib1 vdd vss kasbb_stage1
 xs2 s1p s1n outp outn vcm ib2 vdd vss kasbb_stage2
+xroutes xinp xinn s1p s1n ib1 ib2 vcm vss kasbb_routes
 
-* wire loads of the routes between blocks
+.ends kasbb_channel
+
+* wire loads of the routes between blocks, shared with the loop testbench
+.subckt kasbb_routes xinp xinn s1p s1n ib1 ib2 vcm vss
 cwx1 xinp vss 30f
 cwx2 xinn vss 30f
 cws1 s1p vss 50f
@@ -13,5 +17,4 @@ cws2 s1n vss 50f
 cwi1 ib1 vss 20f
 cwi2 ib2 vss 20f
 cwvc vcm vss 60f
-
-.ends kasbb_channel
+.ends kasbb_routes

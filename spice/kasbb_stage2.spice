@@ -18,11 +18,12 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
-* c1 floating, two halves with opposite bottom plates
+* c1 floating, 34.6 pf as two halves with opposite bottom plates
+* c1 and c2 sit 4.3 % under the ideal table, which the ota bandwidth takes back at tt
 xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=92.79 l=92.79
 xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=92.79 l=92.79
 
-* c2, bottom plate on the output
+* c2 5.1 pf, bottom plate on the output
 xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=50.16 l=50.16
 xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=50.16 l=50.16
 

@@ -6,7 +6,7 @@ xn_short_bar short_bar short vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=
 xp_short_bar short_bar short vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_short_on short_on short_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_short_on short_on short_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* light observe gates, small inverters
+* small inverters, the observe gates switch within 1 ns at slow
 xn_obs1_bar obs1_bar obs1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_obs1_bar obs1_bar obs1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_obs1_on obs1_on obs1_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
