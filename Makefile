@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply
 
-.PHONY: run test pytest signoff
+.PHONY: run op test pytest signoff
 
 run:
 	@mkdir -p build
@@ -11,6 +11,14 @@ run:
 	done
 	@head -2 build/signoff/kasbb.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/kasbb.sim.$$bench/spec/table.md; done
+
+op:
+	@mkdir -p build
+	@signoff sim $(CONFIG) ota_op --schematic --corner tt,slow,fast > build/op.log 2>&1 || { cat build/op.log; exit 1; }
+	@for corner in tt slow fast; do \
+	  echo "$$corner"; sed -n '/^device/,/^ota_sat_margin_mv/p' build/signoff/kasbb.sim.ota_op/spec/ota_op/$$corner/run.log; \
+	done >> build/op.log
+	@cat build/op.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
-kasbb common-mode start-up from either rail
+kasbb common-mode start-up from either rail and from power-up
 .include bench/fixture.spice
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
+.csparam supply = {vdd}
 
 vsigp sigp scm 0
 vsign sign scm 0
@@ -8,13 +9,14 @@ vshort short_drv 0 0
 vobs1 obs1_drv 0 0
 vobs2 obs2_drv 0 0
 
-* one stage starts at a rail, the other at 0.3 vdd
+* one stage starts at a rail and the other at 0.3 vdd, or both start at 0 v
 .param start1=0 start2=0
 .ic v(xdut.s1p)={start1*vdd} v(xdut.s1n)={start1*vdd} v(outp)={start2*vdd} v(outn)={start2*vdd}
 
 .control
 let settle_worst = 0
-foreach case 1 2 3 4
+let vcm_startup_us = 0
+foreach case 1 2 3 4 5
   if $case = 1
     alterparam start1 = 1
     alterparam start2 = 0.3
@@ -31,34 +33,82 @@ foreach case 1 2 3 4
     alterparam start1 = 0.3
     alterparam start2 = 0
   end
+  if $case = 5
+    alterparam start1 = 0
+    alterparam start2 = 0
+  end
   reset
-  tran 5n 20u
+
+  let origin = 0
+  let stop = 20u
+  if $case < 5
+    tran 5n $&stop
+  else
+    * supply, reference and source common mode ramp up from 0 v, every node starting at 0 v
+    let origin = 5u
+    let stop = 25u
+    let supply_top = supply
+    let scm_top = 0.3*supply
+    alter @vdd[pwl] = [ 0 0 $&origin $&supply_top ]
+    alter @iref[pwl] = [ 0 0 $&origin 10u ]
+    alter @vscm[pwl] = [ 0 0 $&origin $&scm_top ]
+    tran 5n $&stop uic
+  end
+
   let cm1 = (v(xdut.s1p)+v(xdut.s1n))/2
   let cm2 = (v(outp)+v(outn))/2
-  meas tran cm1_end avg cm1 from=18u to=20u
-  meas tran cm2_end avg cm2 from=18u to=20u
+  let end_from = stop - 2u
+  meas tran cm1_end avg cm1 from=$&end_from to=$&stop
+  meas tran cm2_end avg cm2 from=$&end_from to=$&stop
   let vcm_end = v(vcm)[length(v(vcm))-1]
   let stuck1 = abs(cm1_end - vcm_end)
   let stuck2 = abs(cm2_end - vcm_end)
   let stuck = (stuck1 + stuck2 + abs(stuck1 - stuck2))/2
-  let err1 = abs(cm1 - cm1_end)
-  let err2 = abs(cm2 - cm2_end)
-  let err = (err1 + err2 + abs(err1 - err2))/2
-  let start_err = err[0]
-  echo "case $case starts $&start_err v away"
-  if stuck > 0.025
-    echo "case $case ends $&stuck v away from vcm and never settles within the run"
-    let settle_us = 20
+
+  * vcm keeps rising with its divider for microseconds after power-up, so that case
+  * compares each stage with v(vcm) at the same instant and counts from the end of the ramp
+  if $case < 5
+    let err1 = abs(cm1 - cm1_end)
+    let err2 = abs(cm2 - cm2_end)
   else
-    meas tran settle when err=0.01 cross=last
-    let settle_us = settle*1e6
+    let err1 = abs(cm1 - v(vcm))
+    let err2 = abs(cm2 - v(vcm))
+  end
+  let err = (err1 + err2 + abs(err1 - err2))/2
+  let err_after = err*(time ge origin)
+  let err_last = err[length(err)-1]
+  if $case < 5
+    let start_err = err[0]
+  else
+    meas tran start_err find err at=$&origin
+  end
+  echo "case $case starts $&start_err v away"
+
+  let window_us = (stop - origin)*1e6
+  if stuck > 0.025 | err_last > 0.01
+    echo "case $case ends $&stuck v away from vcm and never settles within the run"
+    let settle_us = window_us
+  else
+    if vecmax(err_after) > 0.01
+      meas tran settle when err_after=0.01 cross=last
+      let settle_us = (settle - origin)*1e6
+    else
+      let settle_us = 0
+    end
     echo "case $case settles in $&settle_us us"
   end
   if settle_us > settle_worst
     let settle_worst = settle_us
   end
+
+  if $case = 5
+    let vcm_err = abs(v(vcm) - vcm_end)
+    meas tran vcm_startup when vcm_err=0.01 cross=last
+    let vcm_startup_us = vcm_startup*1e6
+  end
   destroy all
 end
 echo "settle_us = $&settle_worst"
+echo "vcm_startup_us = $&vcm_startup_us"
 .endc
 .end

@@ -1,4 +1,4 @@
-kasbb ota open-loop gain and operating point
+kasbb ota open-loop gain and noise
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.3*vdd}
 iref ib 0 10u
@@ -14,35 +14,9 @@ vdrive drive 0 dc 0 ac 1
 .control
 op
 let idd_ua = -i(vdd)*1e6
-echo "operating point, ota alone"
-echo "device id_ua vgs vds vdsat margin_mv"
-let margin_min = 1e6
-foreach dev xm1 xm2 xm1c xm2c xmt xm8 xm9 xm5a xm5b xme xmea xmeb
-  let id = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[id]*1e6
-  let vgs = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vgs]
-  let vds = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]
-  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = (abs(vds) - abs(vdsat))*1000
-  echo "$dev $&id $&vgs $&vds $&vdsat $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
-foreach dev xm3 xm4 xm6 xm7 xmda xmdb
-  let id = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id]*1e6
-  let vgs = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs]
-  let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = (abs(vds) - abs(vdsat))*1000
-  echo "$dev $&id $&vgs $&vds $&vdsat $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
 let vout_cm = (v(outp)+v(outn))/2
 let ib_v = v(ib)
 echo "ota_idd_ua = $&idd_ua"
-echo "ota_sat_margin_mv = $&margin_min"
 echo "ota_out_cm_v = $&vout_cm"
 echo "ota_ib_node_v = $&ib_v"
 
