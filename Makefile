@@ -1,8 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply
 
-.PHONY: run op test pytest signoff
+.PHONY: run op gds test pytest signoff
+
+gds:
+	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
 
 run:
 	@mkdir -p build

@@ -2,7 +2,7 @@
 
 * local bias, 5 ua per 5 um of w at l=0.5
 * 10/0.5 diode keeps ib at 0.43 v at slow, above the kasbb_bias sink
-xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
 
 * input pair
 * tail of 24 units gives about 100 ua with only 0.2 v across it at slow
@@ -18,9 +18,10 @@ xm1c x1 vss c1 c1 sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=1
 xm2c x2 vss c2 c2 sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=127
 
 * first stage loads, set by the cmfb alone
-* 50 um2 at 0.5 v overdrive, gm3/gm1 of 0.26, because their flicker noise dominates
-xm3 x1 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xm4 x2 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 50 um2 at 0.5 v overdrive, gm3/gm1 of 0.26, because their flicker noise dominates.
+* two fingers each, drawn abba
+xm3 x1 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
+xm4 x2 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
 
 * bleed, 2 ua into each first stage output
 * it pulls x1 and x2 up whenever the loads are off, so the cmfb leaves either rail.
@@ -49,9 +50,26 @@ xrz1 x1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=4
 xrz2 x2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=4
 
 * common-mode sense
-* 270 kohm each, bridged by 0.5 pf so the error amplifier's gate pole drops out
-xrs1 sensep cms vss sky130_fd_pr__res_high_po w=0.35 l=270
-xrs2 sensen cms vss sky130_fd_pr__res_high_po w=0.35 l=270
+* 270 kohm each, bridged by 0.5 pf so the error amplifier's gate pole drops out.
+* drawn as nine 30 um strips in series, whose heads add about 5 %
+xrs1a sensep sense1_1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1b sense1_1 sense1_2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1c sense1_2 sense1_3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1d sense1_3 sense1_4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1e sense1_4 sense1_5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1f sense1_5 sense1_6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1g sense1_6 sense1_7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1h sense1_7 sense1_8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs1i sense1_8 cms vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2a sensen sense2_1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2b sense2_1 sense2_2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2c sense2_2 sense2_3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2d sense2_3 sense2_4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2e sense2_4 sense2_5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2f sense2_5 sense2_6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2g sense2_6 sense2_7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2h sense2_7 sense2_8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrs2i sense2_8 cms vss sky130_fd_pr__res_high_po w=0.35 l=30
 xcs1 sensep cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcs2 sensen cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -63,7 +81,8 @@ xme tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 p
 xmea cmg cms tailc tailc sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=263 ps=284
 xmeb cmr vcm tailc tailc sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=263 ps=284
 * w=9.45 balances the pair with the loads at 52 ua, so the output common mode lands on vcm
-xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=1 ad=2.74 as=2.74 pd=19.5 ps=19.5
-xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=1 ad=2.74 as=2.74 pd=19.5 ps=19.5
+* two fingers each, drawn abba like the loads
+xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
+xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
 
 .ends kasbb_ota
