@@ -20,12 +20,12 @@ xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=9.21
 
 * c1 floating, 35.8 pf as two halves with opposite bottom plates
 * c1 and c2 sit 4.3 % under the ideal table, which the ota bandwidth takes back at tt
-xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=94.45 l=94.45
-xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=94.45 l=94.45
+xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=94.62 l=94.62
+xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=94.62 l=94.62
 
 * c2 12.3 pf, bottom plate on the output
-xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=78.11 l=78.11
-xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=78.11 l=78.11
+xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=78.25 l=78.25
+xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=78.25 l=78.25
 
 * wire and bottom plate loads, metal3 at 12 af/um2
 cwxa xa vss 140f

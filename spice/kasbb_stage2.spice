@@ -20,12 +20,12 @@ xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
 * c1 floating, 34.6 pf as two halves with opposite bottom plates
 * c1 and c2 sit 4.3 % under the ideal table, which the ota bandwidth takes back at tt
-xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=92.79 l=92.79
-xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=92.79 l=92.79
+xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
+xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
 
 * c2 5.1 pf, bottom plate on the output
-xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=50.16 l=50.16
-xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=50.16 l=50.16
+xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=50.25 l=50.25
+xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=50.25 l=50.25
 
 * wire and bottom plate loads, metal3 at 12 af/um2
 cwxa xa vss 140f
