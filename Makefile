@@ -3,12 +3,15 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply
 
-.PHONY: run op gds test pytest signoff
+.PHONY: run op gds picture test pytest signoff
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
 
-run:
+picture: gds
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/kasbb_ota.gds doc/kasbb_ota_layout.png
+
+run: gds
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/run.$$bench.log 2>&1 || { cat build/run.$$bench.log; exit 1; }; \
@@ -27,8 +30,9 @@ op:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: gds
+	@status=0; signoff run signoff/kasbb_ota.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: pytest signoff

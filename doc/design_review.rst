@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, and R14 to R16 from the review of the plan for the drawn OTA.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R1
      - A long pfet_01v8 pair at 50 uA needs about 1.46 V of Vsg at slow, which puts its common source above the 1.62 V supply with the inputs at 0.486 V.
      - blocks every row
-     - Short, wide pair (640/0.2 um, 128 um2) in weak inversion with its n-well on the common source. The ota bench shows 0.20 V across the tail at slow.
-     - ota bench operating-point table at tt, slow and fast (ota_sat_margin_mv), ota_gain and f3db rows
+     - Short, wide pair (640/0.2 um, 128 um2) in weak inversion with its n-well on the common source. The operating-point table shows 0.20 V across the tail at slow.
+     - ota_op operating-point table at tt, slow and fast (ota_sat_margin_mv, run on the schematic by make op), ota_gain and f3db rows
    * - R2
      - The internal short removed the 50 ohm source and the series switch from R1, so the stage-1 offset gain moved from 5.00 to about 5.12 and the test-pin error reached 250 uV.
      - blocks testmode_offset
@@ -61,14 +61,44 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A 5/1 um pfet diode at 10 uA puts ib at 0.29 V at slow, below what the kasbb_bias sink needs, and the CMFB pair cannot accept 0.486 V.
      - blocks every row at slow
      - The ib diode is 10/0.5 um (ib at 0.43 V at slow), and the error-amplifier pair is 240/0.18 um with 84 mV across its tail at slow.
-     - ota bench ota_ib_node_v and operating-point table at slow, pm_cmfb rows
+     - ota bench ota_ib_node_v, ota_op operating-point table at slow (make op), pm_cmfb rows
    * - S1
      - The -3 dB and offset rows must hold with the OTAs extracted, but the only configuration is of kind models, so a layout that shifts the corner by 1 % would pass unseen.
      - blocks f3db_typ and offset_sigma as specified
-     - Not built yet. An analog configuration with kasbb_ota drawn will run ac and offset with both OTAs extracted. Until then both rows are judged on the schematic, and the pending list says so.
-     - pending item extracted_configuration
+     - kasbb_ota is drawn by layout/kasbb_ota.py and has its layout key in signoff/kasbb.toml, so every channel bench, the 30-sample offset run and the 20-sample testmode run included, simulates both OTAs as extracted by Magic (capacitance only). signoff/kasbb_ota.toml checks DRC, LVS and the gain row of the drawn OTA alone. C1 and C2 were scaled by 0.35 % for 0.960 MHz at tt on the extracted OTA.
+     - f3db_typ, f3db and offset_sigma rows of signoff run signoff/kasbb.toml, and drc, lvs and ota_gain of signoff run signoff/kasbb_ota.toml
    * - S2
      - With a two-flop csn synchroniser, two sclk cycles after csn rises cannot apply a frame, so the channel stays in normal mode.
      - blocks test mode
      - Not built yet. The controller will require at least four sclk cycles with csn high after every frame, and its cocotb bench will stop sclk after exactly that minimum.
      - pending item kasbb_testctl
+   * - R11
+     - With the sense ports opened the common-mode loop gain starts near -180 degrees, because the pair tail closes a positive common-mode loop through the filter network. The closed loop stands on its low-frequency gain (29 dB at slow), and the rail cases never start from zero supply.
+     - costs margin
+     - cmstart has a power-up case in which vdd, the reference and the source common mode ramp from 0 V over 5 us with every node at 0 V. The CMFB error is within 10 mV when vdd is final at tt, slow and fast, with both OTAs extracted. The datasheet is not written yet and must state the conditional stability.
+     - cmfb_settle row (power-up case), pending item datasheet
+   * - R12
+     - With the output common mode at 0.3 vdd each output swings down to about 0.24 V at slow at the specified two tones of 0.5 Vppd, and two tones of 1 Vppd drive it to about 0 V, where it clips (IM3 -47 dBc).
+     - costs margin
+     - None in the circuit. No row fails. The usable swing will come from the amplitude sweep of make sweep, which waits on the model.
+     - im3 row at slow, pending items sweep and datasheet
+   * - R13
+     - ff at -40 C with low R and C, and ss at 85 C with high R and C, leave the 0.75 to 1.25 MHz window, because the kit's R and C spread alone (0.758 to 1.269 times) is wider than the window.
+     - product limit
+     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). The whole box will be reported from the model sweep.
+     - f3db row at the three corners, pending item sweep
+   * - R14
+     - The ota bench read each device's operating point through @m probes, which an extracted netlist renumbers, so the run would void and ota_gain would have no value.
+     - blocks ota_gain once drawn
+     - The device printout moved to bench/ota_op.sp, which make op runs on the schematic with signoff sim --schematic. ota.sp keeps gain, UGF, noise density and node voltages.
+     - ota_gain row in signoff/kasbb.toml and signoff/kasbb_ota.toml, both on the extracted OTA
+   * - R15
+     - The planted CMFB fault patched the OTA schematic only, which no bench simulates once the OTA has its layout key.
+     - blocks the kasbb verdict
+     - The patch swaps the error amplifier's gates in layout/kasbb_ota.py too, and its entry rebuilds the GDS with make gds.
+     - faults check of signoff/kasbb.toml (cmfb_inputs_swapped caught by cmfb_settle)
+   * - R16
+     - A power-up case timed from t = 0 against the final vcm measures the divider (about 210 kohm and 7 to 8 pF), which settles in about 10 us at slow.
+     - blocks cmfb_settle
+     - The power-up case compares each stage's common mode with v(vcm) at the same instant, from the moment vdd is final. vcm_startup_us is printed apart (9.3 us at tt, 10.1 us at slow, 8.4 us at fast, extracted run).
+     - cmfb_settle row, cmstart figure vcm_startup_us

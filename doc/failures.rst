@@ -37,3 +37,23 @@ Settling measured against a latched output
 ------------------------------------------
 
 The first cmstart bench measured settling against the common mode at the end of the run, so an amplifier latched at a rail read as settled at once. The bench now compares the final common mode with vcm, and a run that ends more than 25 mV away reports the whole 20 us window.
+
+Precision resistor implant too narrow
+-------------------------------------
+
+The first drawing put rpm and psdm round each 0.35 um sense strip alone. KLayout's deck found them narrower than rpm.1a's 1.27 um and closer than rpm.2's 0.84 um to the next strip, and Magic then read the strips as plain poly. One rpm and psdm box now covers each chain of strips and is at least 1.27 um wide.
+
+Contact arrays off the grid
+---------------------------
+
+Cuts placed by rounding each position to the 5 nm grid came out 0.185 um apart in places, against 0.19 um for mcon. The array now starts on the grid and steps by whole pitches.
+
+Upper Miller capacitor left floating
+------------------------------------
+
+LVS found six capacitors in the layout against four in the schematic after parallel merging. The met4 route from the nulling resistor reached only the lower capacitor of each stacked Miller pair, so the upper top plate floated. A met4 strap now joins the two top plates of each pair.
+
+Sense lead capacitors short and one of them open
+------------------------------------------------
+
+LVS found 246.4 um2 of capm for each lead capacitor against 256 um2, because the plate had been sized by its metal3 edge, and the right capacitor's metal3 tab ended beyond the cms rail, which left that plate on a net of its own. The capm is now 16 um square and both tabs land on the rail.
