@@ -36,7 +36,6 @@ def label(layer, x, y, text):
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
-    """As many square cuts as fit in the box, centred in it."""
     pitch = size + space
     count_x = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     count_y = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
@@ -65,8 +64,9 @@ def via3(x, y):
 
 
 # rails
+# each row brings its nets out on horizontal met2 rails, and vertical met3 trunks join the rows
+# with a via2 wherever a trunk crosses a rail of its own net
 def pack(spans):
-    """Track number of each net's rail, first fit from the left, 0.5 um between rails on a track."""
     tracks, number = [], {}
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
         for track, taken in enumerate(tracks):
@@ -81,7 +81,6 @@ def pack(spans):
 
 
 def spans_of(points):
-    """Rail extent of each net over its contacts and its trunks."""
     spans = {}
     for net, x in points:
         spans.setdefault(net, [x, x])
@@ -110,7 +109,6 @@ def rails_height(count):
 
 # tap ring
 def ring(x1, y1, x2, y2, kind):
-    """Tap ring round the box given, li all round, contacted to met1 on both sides."""
     width = 0.29
     implant = "psdm" if kind == "p" else "nsdm"
     for box in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
@@ -123,14 +121,12 @@ def ring(x1, y1, x2, y2, kind):
         else:
             cuts("licon", box[0] + 0.06, box[1] + 0.4, box[2] - 0.06, box[3] - 0.4, 0.17, 0.17)
             cuts("mcon", box[0] + 0.06, box[1] + 0.4, box[2] - 0.06, box[3] - 0.4, 0.17, 0.19)
-    return x1 - width / 2, x2 + width / 2
 
 
 # transistor rows
+# a segment is one diffusion of (finger width, l, strip nets, gate nets), and a gate net of None
+# is a dummy tied to the ring. strips run up to rails over the ring and gates down to rails under it
 def mos_row(kind, x_left, base, segments, ring_net):
-    """Fingers in a tap ring, on one row. A segment is (finger width, l, strip nets, gate nets),
-    and a gate net of None is a dummy tied to the ring. Strips run up to rails over the ring and
-    gates down to rails under it. Returns the top edge of the row."""
     strips, gates, diffs = [], [], []
     x = x_left
     for finger, length, strip_nets, gate_nets in segments:
@@ -204,17 +200,19 @@ def row_width(segments):
     return sum(len(gates) * (length + SD_WIDTH) + SD_WIDTH for _, length, _, gates in segments) + len(segments) - 1
 
 
-def centred(kind, base, segments, ring_net, shift=0.0):
-    return mos_row(kind, shift - row_width(segments) / 2, base, segments, ring_net)
+def centred(kind, base, segments, ring_net):
+    return mos_row(kind, -row_width(segments) / 2, base, segments, ring_net)
 
 
 # poly resistors
+# the head runs 2.08 um past the body, so Magic finds the 2.16 um contact region that its
+# res_high_po recipe needs
 HEAD = 2.08
 
 
+# a chain is (x, w, l, strips, bottom net, top net, step), its strips joined in series
+# alternately at top and bottom by li
 def resistor_row(base, chains):
-    """Vertical res_high_po strips in a substrate tap ring. A chain is (x, w, l, strips, bottom net,
-    top net, step): strips in series, joined alternately at top and bottom by li, each step apart."""
     heads, poly = [], []
     for x, width, length, count, bottom_net, top_net, step in chains:
         for number in range(count):
@@ -285,8 +283,8 @@ def resistor_row(base, chains):
 
 
 # mim capacitors
+# the met3 plate is drawn apart, so stacked capacitors can share one
 def mim(x1, y1, x2, y2):
-    """A cap_mim_m3_1 of the capm box given, met4 on a via3 array; the met3 plate is drawn apart."""
     rect("capm", x1, y1, x2, y2)
     cuts("via3", x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, 0.2, 0.4)
     rect("met4", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
@@ -306,8 +304,8 @@ def alternate(first, other, count):
     return [first if number % 2 == 0 else other for number in range(count)]
 
 
+# two-finger units round their drain, in the order given, and a dummy at each end
 def common_centroid(units, drain_a, drain_b, gate_a, gate_b, source):
-    """Two-finger units round a drain, in the order given, with a dummy at each end."""
     strips, gates = [source, source], [None]
     for unit in units:
         drain, gate = (drain_a, gate_a) if unit == "A" else (drain_b, gate_b)
@@ -356,8 +354,8 @@ y, upper, lower = resistor_row(y, [
 
 # capacitors: miller pairs at the sides, sense leads at the centre
 cap_y = y + 3.0
-for side, out, zero, sense, lead in ((-1, "outp", "z1", "sensep", "cms"), (1, "outn", "z2", "sensen", "cms")):
-    outer, inner = sorted((side * 46.0, side * 21.0))
+for side, zero, sense in ((-1, "z1", "sensep"), (1, "z2", "sensen")):
+    outer = min(side * 46.0, side * 21.0)
     rect("met3", outer, cap_y, outer + 25.2, cap_y + 50.8)
     mim(outer + 0.3, cap_y + 0.3, outer + 24.9, cap_y + 24.9)
     mim(outer + 0.3, cap_y + 25.9, outer + 24.9, cap_y + 50.5)
@@ -375,7 +373,6 @@ for side, out, zero, sense, lead in ((-1, "outp", "z1", "sensep", "cms"), (1, "o
     rect("met4", probe, cap_y + 0.5, small[1] - 1.0 if side < 0 else small[0] + 1.0, cap_y + 1.5)
     via3(probe, lower[sense])
     label("met4", probe, cap_y - 1.0, sense)
-top_y = cap_y + 50.8
 
 # trunks
 for net, places in trunks.items():
@@ -387,9 +384,8 @@ for net, places in trunks.items():
             rect("met3", x - 0.2, min(heights) - 0.2, x + 0.2, max(heights) + 0.2)
 
 # ports
-for net, name in (("outp", "outp"), ("outn", "outn"), ("vcm", "vcm"), ("ib", "ib"), ("vdd", "vdd"), ("vss", "vss")):
-    x = trunks[net][0]
-    label("met3", x, min(height for each, height in rail_marks if each == net), name)
+for net in ("outp", "outn", "vcm", "ib", "vdd", "vss"):
+    label("met3", trunks[net][0], min(height for each, height in rail_marks if each == net), net)
 for net in ("inp", "inn"):
     height = next(height for each, height in rail_marks if each == net)
     label("met2", -10.0 if net == "inp" else 10.0, height, net)
