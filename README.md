@@ -31,7 +31,7 @@ Two runs give the figures below. The extracted run is `signoff run signoff/kasbb
 | Test-pin offset match, worst of 20 samples | 100 uV | 57 uV | | | 66 uV | | | testmode |
 | Supply current | 2.5 mA | 1.35 mA | | | 1.35 mA | | | supply |
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.1 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (79.6 dB at fast). The rows of the Python model, the test controller and its flow are not built yet and stand in signoff/pending.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.1 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 0.97 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (79.6 dB at fast). The rows of the Python model, the test controller and its flow are not built yet and stand in signoff/pending.
 
 ## Layout
 
