@@ -18,8 +18,9 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
-* c1 floating, 34.6 pf as two halves with opposite bottom plates
-* c1 and c2 sit 4.3 % under the ideal table, which the ota bandwidth takes back at tt
+* c1 floating, 34.7 pf as two halves with opposite bottom plates
+* c1 and c2 sit 4.0 % under the ideal table, which the ota bandwidth takes back,
+* sized for 0.960 mhz at tt with the ota extracted
 xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
 xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
 
