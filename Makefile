@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply
 
-.PHONY: run op gds picture test pytest signoff
+.PHONY: run op gds picture test pytest signoff logic flow
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
@@ -26,6 +26,12 @@ op:
 	  echo "$$corner"; sed -n '/^device/,/^ota_sat_margin_mv/p' build/signoff/kasbb.sim.ota_op/spec/ota_op/$$corner/run.log; \
 	done >> build/op.log
 	@cat build/op.log
+
+logic:
+	$(PYTHON) bench/logic.py
+
+flow:
+	$(PYTHON) bench/flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+import ast
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "kasbb_testctl.sv"
+LOGIC = ROOT / "tests" / "logic"
+BENCH_MODULE = "testctl_bench"
+RESET_BENCH = LOGIC / "testctl_reset_tb.sv"
+TOP = "kasbb_testctl"
+RESET_TOP = "testctl_reset_tb"
+SEED = 1
+
+CHECK_SUMMARY = re.compile(r"(\d+) of (\d+) checks failed")
+RESET_SUMMARY = re.compile(r"reset test: (\d+) checks, (\d+) failed, (\d+) unknown outputs")
+RESET_FAILURE = re.compile(r"reset test: .*: expected \S+, got \S+")
+
+
+class BenchError(Exception):
+    pass
+
+
+# parsing
+
+def bench_tests(source):
+    """Names of the cocotb tests defined in a bench module's source."""
+    try:
+        tree = ast.parse(source)
+    except SyntaxError as error:
+        raise BenchError(f"cocotb bench does not parse: {error}")
+    names = []
+    for node in tree.body:
+        if not isinstance(node, ast.AsyncFunctionDef):
+            continue
+        for decorator in node.decorator_list:
+            target = decorator.func if isinstance(decorator, ast.Call) else decorator
+            if isinstance(target, ast.Attribute) and target.attr == "test" \
+                    and isinstance(target.value, ast.Name) and target.value.id == "cocotb":
+                names.append(node.name)
+    if not names:
+        raise BenchError("cocotb bench defines no test")
+    return names
+
+
+def cocotb_failures(path, expected):
+    """Failed checks in a cocotb results file that must hold exactly the expected tests."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except OSError as error:
+        raise BenchError(f"cannot read cocotb results {path}: {error.strerror}")
+    except ElementTree.ParseError as error:
+        raise BenchError(f"cocotb results {path} are truncated or garbled: {error}")
+
+    failures = 0
+    seen = []
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"cocotb results {path}: a test case has no name")
+        seen.append(name)
+        if case.find("skipped") is not None:
+            raise BenchError(f"cocotb test {name} was skipped")
+        outcomes = case.findall("failure") + case.findall("error")
+        if not outcomes:
+            continue
+        if len(outcomes) > 1:
+            raise BenchError(f"cocotb results {path}: test {name} has {len(outcomes)} outcomes")
+
+        # a test that fails its checks ends with an AssertionError giving the count;
+        # any other failure is a crash, whose checks never ran
+        outcome = outcomes[0]
+        message = outcome.get("message", "")
+        match = CHECK_SUMMARY.fullmatch(message)
+        if outcome.tag != "failure" or outcome.get("type") != "AssertionError" or not match:
+            raise BenchError(f"cocotb test {name} crashed: {message or outcome.tag}")
+        failed, total = int(match.group(1)), int(match.group(2))
+        if not 0 < failed <= total:
+            raise BenchError(f"cocotb test {name}: unreadable count in {message!r}")
+        failures += failed
+
+    if sorted(seen) != sorted(expected):
+        missing = sorted(set(expected) - set(seen))
+        extra = sorted(set(seen) - set(expected))
+        duplicated = sorted({name for name in seen if seen.count(name) > 1})
+        raise BenchError(
+            f"cocotb results {path} do not match the bench: missing {missing}, "
+            f"unexpected {extra}, repeated {duplicated}"
+        )
+    return failures
+
+
+def reset_counts(text):
+    """Failed checks and unknown outputs from the reset test's output."""
+    summaries = []
+    reported = 0
+    for line in text.splitlines():
+        line = line.strip()
+        match = RESET_SUMMARY.fullmatch(line)
+        if match:
+            summaries.append(match)
+        elif RESET_FAILURE.fullmatch(line):
+            reported += 1
+    if len(summaries) != 1:
+        raise BenchError(f"reset test output holds {len(summaries)} summary lines, expected one")
+
+    checks, failed, unknown = (int(group) for group in summaries[0].groups())
+    if checks == 0:
+        raise BenchError("reset test ran no checks")
+    if failed > checks or failed != reported:
+        raise BenchError(
+            f"reset test summary gives {failed} of {checks} checks failed, "
+            f"but its output reports {reported}"
+        )
+    if unknown and not failed:
+        raise BenchError(f"reset test gives {unknown} unknown outputs with no failed check")
+    return failed, unknown
+
+
+# runs
+
+def run_cocotb(folder):
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}")
+
+    build = folder / "cocotb"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    results = build / "results.xml"
+    log = build / "sim.log"
+
+    # the runner hands sys.path to the simulator's Python
+    sys.path.insert(0, str(LOGIC))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, always=True,
+                     log_file=build / "build.log")
+        runner.test(test_module=BENCH_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=build,
+                    results_xml=str(results), seed=SEED, log_file=log)
+    except SystemExit as error:
+        raise BenchError(f"cocotb simulation exited with code {error.code}, see {log}")
+    except RuntimeError as error:
+        raise BenchError(f"cocotb build or run failed ({error}), see {build}")
+
+    source = (LOGIC / f"{BENCH_MODULE}.py").read_text()
+    return cocotb_failures(results, bench_tests(source))
+
+
+def run_reset(folder):
+    build = folder / "reset"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    program = build / "reset.vvp"
+    log = build / "reset.log"
+
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(program), "-s", RESET_TOP, str(RESET_BENCH), str(RTL)],
+        capture_output=True, text=True,
+    )
+    (build / "build.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test with code {compiled.returncode}, see {build / 'build.log'}")
+
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    log.write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"reset test exited with code {ran.returncode}, see {log}")
+    return reset_counts(ran.stdout)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    try:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} is not on PATH")
+        folder.mkdir(parents=True, exist_ok=True)
+        cocotb_failed = run_cocotb(folder)
+        reset_failed, unknown = run_reset(folder)
+    except BenchError as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"cocotb bench: {cocotb_failed} failed checks, reset test: {reset_failed} failed checks")
+    print(f"failures = {cocotb_failed + reset_failed}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
