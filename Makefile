@@ -1,17 +1,21 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
-BENCHES = ac ota loop cmstart im3 noise offset testmode supply
+BENCHES = ac ota loop cmstart im3 noise offset testmode supply model logic
 
-.PHONY: run op gds picture test pytest signoff logic flow
+.PHONY: run op gds cosim picture plots test pytest signoff logic flow sweep
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
 
+cosim:
+	@mkdir -p build
+	iverilog -g2012 -o build/testctl_cosim bench/testctl_cosim.sv rtl/kasbb_testctl.sv
+
 picture: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/kasbb_ota.gds doc/kasbb_ota_layout.png
 
-run: gds
+run: gds cosim
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/run.$$bench.log 2>&1 || { cat build/run.$$bench.log; exit 1; }; \
@@ -27,6 +31,12 @@ op:
 	done >> build/op.log
 	@cat build/op.log
 
+plots: gds
+	$(PYTHON) model/plots.py
+
+sweep: gds
+	$(PYTHON) model/sweep.py
+
 logic:
 	$(PYTHON) bench/logic.py
 
@@ -36,7 +46,7 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds cosim
 	@status=0; signoff run signoff/kasbb_ota.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

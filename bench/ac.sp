@@ -18,5 +18,6 @@ meas ac gain_2mhz_db find gain at=2meg
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
 echo "gain_dc_db = $&gain_dc_db"
+wrdata response.txt gain
 .endc
 .end

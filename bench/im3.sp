@@ -3,10 +3,12 @@ kasbb two-tone intermodulation
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
 
 * 62.5 mv differential a tone at the input, 0.5 vppd a tone at the output
-vtonep1 sigp midp sin(0 31.25m 100k)
-vtonep2 midp scm sin(0 31.25m 110k)
-vtonen1 sign midn sin(0 -31.25m 100k)
-vtonen2 midn scm sin(0 -31.25m 110k)
+* tone_scale raises both tones together for the swing sweep of make sweep
+.param tone_scale=1
+vtonep1 sigp midp sin(0 {31.25m*tone_scale} 100k)
+vtonep2 midp scm sin(0 {31.25m*tone_scale} 110k)
+vtonen1 sign midn sin(0 {-31.25m*tone_scale} 100k)
+vtonen2 midn scm sin(0 {-31.25m*tone_scale} 110k)
 vshort short_drv 0 0
 vobs1 obs1_drv 0 0
 vobs2 obs2_drv 0 0

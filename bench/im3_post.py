@@ -103,13 +103,25 @@ def amplitudes(samples, frequencies):
     return np.array(result)
 
 
-def check_tones(tone_amplitudes):
+def check_tones(tone_amplitudes, tone_peak=TONE_PEAK):
     for frequency, amplitude in zip(TONES, tone_amplitudes):
-        if abs(amplitude - TONE_PEAK) > TONE_TOLERANCE * TONE_PEAK:
+        if abs(amplitude - tone_peak) > TONE_TOLERANCE * tone_peak:
             raise RecordError(
                 f"tone at {frequency / 1e3:g} kHz is {amplitude * 1e3:.1f} mV peak at the output, expected "
-                f"{TONE_PEAK * 1e3:g} mV within {TONE_TOLERANCE * 100:g} %; the bench drive level is wrong"
+                f"{tone_peak * 1e3:g} mV within {TONE_TOLERANCE * 100:g} %; the bench drive level is wrong"
             )
+
+
+def tone_scale(environment):
+    # the deck's tone_scale parameter, set only by the swing sweep
+    text = environment.get("SIGNOFF_TONE_SCALE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"SIGNOFF_TONE_SCALE is {text!r}, not a number")
+    if not 0 < value <= 10:
+        raise RecordError(f"SIGNOFF_TONE_SCALE is {value:g}, outside 0 to 10")
+    return value
 
 
 def im3_dbc(tone_amplitudes, product_amplitudes):
@@ -117,12 +129,12 @@ def im3_dbc(tone_amplitudes, product_amplitudes):
     return 20 * np.log10(np.max(product_amplitudes) / np.min(tone_amplitudes))
 
 
-def measure(path):
+def measure(path, tone_peak=TONE_PEAK):
     time, value = read_record(path)
     samples = last_period(time, value)
     tone_amplitudes = amplitudes(samples, TONES)
     product_amplitudes = amplitudes(samples, PRODUCTS)
-    check_tones(tone_amplitudes)
+    check_tones(tone_amplitudes, tone_peak)
     if np.min(product_amplitudes) <= 0:
         raise RecordError("a product bin is exactly zero, the record cannot come from a simulation")
     return tone_amplitudes, product_amplitudes, im3_dbc(tone_amplitudes, product_amplitudes)
@@ -142,7 +154,7 @@ def main(argv=None):
         path = os.path.join(folder, RECORD_NAME)
 
     try:
-        tone_amplitudes, product_amplitudes, result = measure(path)
+        tone_amplitudes, product_amplitudes, result = measure(path, TONE_PEAK * tone_scale(os.environ))
     except RecordError as error:
         print(f"im3_post: error: {error}", file=sys.stderr)
         return 1

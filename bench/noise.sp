@@ -16,5 +16,7 @@ let vn_in_uv = inoise_total*1e6
 let vn_out_uv = onoise_total*1e6
 echo "vn_in_uv = $&vn_in_uv"
 echo "vn_out_uv = $&vn_out_uv"
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

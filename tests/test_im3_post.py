@@ -214,3 +214,22 @@ def test_script_without_folder(tmp_path):
     assert completed.returncode != 0
     assert not figure_lines(completed.stdout)
     assert "SIGNOFF_DIR" in completed.stderr
+
+
+def test_scaled_tones_are_expected_at_the_scaled_level(tmp_path):
+    path = write_record(tmp_path / "double.txt", *two_tone(standard(tone_100=0.5, tone_110=0.5)))
+    assert im3_post.measure(path, tone_peak=0.5)[2] == pytest.approx(20 * math.log10(2.5e-3 / 0.5), abs=0.1)
+    with pytest.raises(im3_post.RecordError, match="drive level"):
+        im3_post.measure(path)
+
+
+@pytest.mark.parametrize("text, scale", [(None, 1.0), ("2", 2.0), ("1.5", 1.5)])
+def test_tone_scale_from_the_environment(text, scale):
+    environment = {} if text is None else {"SIGNOFF_TONE_SCALE": text}
+    assert im3_post.tone_scale(environment) == scale
+
+
+@pytest.mark.parametrize("text", ["two", "", "-1", "0"])
+def test_garbled_tone_scale_fails(text):
+    with pytest.raises(im3_post.RecordError, match="SIGNOFF_TONE_SCALE"):
+        im3_post.tone_scale({"SIGNOFF_TONE_SCALE": text})

@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kasbb_model import Channel, ModelError, Ota, Stage, cubic_fit, ideal_ota, noise_fit, open_loop_fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+STAGES = {"stage1": ROOT / "spice" / "kasbb_stage1.spice", "stage2": ROOT / "spice" / "kasbb_stage2.spice"}
+SPICE_INIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+RUN_LIMIT = 1800
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FATAL = ("simulation interrupted", "no simulations run", "doanalyses", "singular matrix", "timestep too small",
+         "measure failed", "fatal")
+SWING_SPAN = 0.5
+RC_TEST_VOLTS = 0.05
+RC_TEST_HZ = 1e6
+
+# each stage's half circuit, by the instance names of both halves
+ROLES = {
+    "r1": ("xr1a", "xr1b"),
+    "r2": ("xr2a", "xr2b"),
+    "r3": ("xr3a", "xr3b"),
+    "c1_floating": ("xc1a", "xc1b"),
+    "c1_wire": ("cwxa", "cwxb"),
+    "c2": ("xc2a", "xc2b"),
+    "c_inner": ("cwsa", "cwsb"),
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; run the model through signoff")
+    return value
+
+
+def read_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ModelError(f"{source}: {match.group(1)} is not finite")
+            figures[match.group(1)] = value
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{source}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def subcircuit_elements(path, name):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}")
+    elements = {}
+    inside = False
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            return elements
+        if not inside:
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x" and len(fields) >= 4:
+            parameters = " ".join(field for field in fields if "=" in field)
+            plain = [field for field in fields if "=" not in field]
+            model = plain[-1]
+            if "res_high_po" in model and len(plain) == 5:
+                elements[fields[0]] = ("resistor", model, parameters)
+            elif "cap_mim" in model and len(plain) == 4:
+                elements[fields[0]] = ("capacitor", model, parameters)
+            else:
+                raise ModelError(f"{path} line {number}: unexpected element {fields[0]} ({model})")
+        elif kind == "c" and len(fields) == 4:
+            elements[fields[0]] = ("wire", None, fields[3])
+        else:
+            raise ModelError(f"{path} line {number}: cannot read element {fields[0]!r}")
+    raise ModelError(f"{path}: subcircuit {name} not found or not closed by .ends")
+
+
+def rc_elements(stage, elements):
+    # every element alone between sources: a resistor from its dc current, a capacitor from its admittance
+    lines, dc_measures, ac_measures = [], [], []
+    for name, (kind, model, parameters) in elements.items():
+        node = f"{stage}_{name}"
+        if kind == "resistor":
+            lines += [f"v{node} {node}_a bias dc {RC_TEST_VOLTS}",
+                      f"{name}_{stage} {node}_a {node}_b 0 {model} {parameters}",
+                      f"vreturn_{node} {node}_b bias dc 0"]
+            dc_measures += [f"let r_{node} = {RC_TEST_VOLTS}/i(vreturn_{node})",
+                            f'echo "{stage}.{name} = $&r_{node}"']
+        else:
+            value = f"{model} {parameters}" if kind == "capacitor" else parameters
+            lines += [f"v{node} {node}_a bias dc 0 ac 1",
+                      f"{name}_{stage} {node}_a {node}_b {value}",
+                      f"vreturn_{node} {node}_b bias dc 0"]
+            ac_measures += [f"let c_{node} = imag(i(vreturn_{node}))/(2*pi*{RC_TEST_HZ:g})",
+                            f'echo "{stage}.{name} = $&c_{node}"']
+    return lines, dc_measures, ac_measures
+
+
+def write_rc_deck(directory, header, netlist):
+    deck = ["kasbb model: stage network elements", f".include {header}", f".include {netlist}"]
+    deck += [f".include {path}" for path in STAGES.values()]
+    deck += ["vbias bias 0 {0.3*vdd}"]
+    dc_measures, ac_measures = [], []
+    for stage, path in STAGES.items():
+        elements = subcircuit_elements(path, f"kasbb_{stage}_rc")
+        for role, names in ROLES.items():
+            for name in names:
+                if name not in elements:
+                    raise ModelError(f"{path}: kasbb_{stage}_rc has no element {name} ({role})")
+        lines, dc_lines, ac_lines = rc_elements(stage, elements)
+        deck += lines
+        dc_measures += dc_lines
+        ac_measures += ac_lines
+    deck += [".control", "op"] + dc_measures + [f"ac lin 1 {RC_TEST_HZ:g} {RC_TEST_HZ:g}"] + ac_measures
+    deck += [".endc", ".end"]
+    path = directory / "rc.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def write_deck(directory, name, header, netlist):
+    source = DECKS / f"{name}.sp"
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {source}: {error.strerror}")
+    includes = [f".include {header}", f".include {netlist}"]
+    path = directory / f"{name}.sp"
+    path.write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
+    return path
+
+
+def run(deck):
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                                timeout=RUN_LIMIT)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck.name}: ngspice did not finish within {RUN_LIMIT} s")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(sign in lowered for sign in FATAL):
+            raise ModelError(f"{deck.name}: {line.strip()} (see {log})")
+    return read_figures(result.stdout, deck.name)
+
+
+def read_transfer(path):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the dc transfer {path}: {error}")
+    if rows.shape[1] != 3 or rows.shape[0] < 9:
+        raise ModelError(f"{path}: expected three columns and at least 9 rows, found {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise ModelError(f"{path}: non-finite values")
+    return rows[:, 1], rows[:, 2]
+
+
+def ota_from(figures, transfer):
+    names = ["ota_gain_db", "ota_ugf_hz", "ota_phase_ugf_deg", "ota_gain_100k_db", "ota_phase_100k_deg",
+             "ota_gain_1meg_db", "ota_phase_1meg_deg", "ota_gain_10meg_db", "ota_phase_10meg_deg",
+             "ota_vn_10k", "ota_vn_100k", "ota_vn_1meg"]
+    values = dict(zip(names, require(figures, names, "ota.sp")))
+    gain_dc = 10 ** (values["ota_gain_db"] / 20)
+    points = []
+    for frequency, key in ((1e5, "100k"), (1e6, "1meg"), (1e7, "10meg")):
+        magnitude = 10 ** (values[f"ota_gain_{key}_db"] / 20)
+        points.append((frequency, magnitude * np.exp(1j * math.radians(values[f"ota_phase_{key}_deg"]))))
+    points.append((values["ota_ugf_hz"], np.exp(1j * math.radians(values["ota_phase_ugf_deg"]))))
+    pole1, pole2, zero = open_loop_fit(gain_dc, points)
+    white, corner = noise_fit([(1e4, values["ota_vn_10k"]), (1e5, values["ota_vn_100k"]),
+                               (1e6, values["ota_vn_1meg"])])
+    offset, linear, cubic = cubic_fit(*transfer, SWING_SPAN)
+    return Ota(gain_dc=gain_dc, pole1_hz=pole1, pole2_hz=pole2, zero_hz=zero, noise_white=white, noise_corner_hz=corner,
+               offset=offset, linear=linear, cubic=cubic)
+
+
+def half(values, stage, role):
+    first, second = ROLES[role]
+    return (values[f"{stage}.{first}"] + values[f"{stage}.{second}"]) / 2
+
+
+def stage_from(values, stage, ota, series=0.0):
+    # the floating c1 halves add, and the half circuit sees twice that to ground
+    floating = values[f"{stage}.xc1a"] + values[f"{stage}.xc1b"]
+    return Stage(r1=half(values, stage, "r1") + series, r2=half(values, stage, "r2"), r3=half(values, stage, "r3"),
+                 c1=2 * floating + half(values, stage, "c1_wire"), c2=half(values, stage, "c2"),
+                 c_inner=half(values, stage, "c_inner"), ota=ota)
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    directory = Path(environment("SIGNOFF_DIR"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    for path in (header, netlist):
+        if not Path(path).is_file() or Path(path).stat().st_size == 0:
+            raise ModelError(f"{path} is missing or empty")
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(SPICE_INIT)
+    transfer_file = directory / "dc_transfer.txt"
+    transfer_file.unlink(missing_ok=True)
+
+    # block runs at this corner
+    ota_figures = run(write_deck(directory, "ota", header, netlist))
+    run(write_deck(directory, "ota_transfer", header, netlist))
+    ota = ota_from(ota_figures, read_transfer(transfer_file))
+    mux_figures = run(write_deck(directory, "mux", header, netlist))
+    (switch,) = require(mux_figures, ["switch_ohm"], "mux.sp")
+    rc_figures = run(write_rc_deck(directory, header, netlist))
+    for stage in STAGES:
+        for names in ROLES.values():
+            require(rc_figures, [f"{stage}.{name}" for name in names], "rc.sp")
+
+    source = 50.0
+    channel = Channel(stage_from(rc_figures, "stage1", ota, series=source + switch),
+                      stage_from(rc_figures, "stage2", ota))
+    model_f3db = channel.f3db()
+    ideal = Channel(stage_from(rc_figures, "stage1", ideal_ota(), series=source + switch),
+                    stage_from(rc_figures, "stage2", ideal_ota()))
+
+    # the transistors at the same corner
+    channel_figures = run(write_deck(directory, "channel", header, netlist))
+    (transistor_f3db,) = require(channel_figures, ["f3db_hz"], "channel.sp")
+
+    error = 100 * (model_f3db - transistor_f3db) / transistor_f3db
+    print(f"ota_gain_db = {20 * math.log10(ota.gain_dc):.2f}")
+    print(f"ota_pole1_hz = {ota.pole1_hz:.4g}")
+    print(f"ota_pole2_mhz = {ota.pole2_hz / 1e6:.4g}")
+    print(f"ota_zero_mhz = {ota.zero_hz / 1e6:.4g}")
+    print(f"ota_gbw_mhz = {ota.gain_dc * ota.pole1_hz / 1e6:.4g}")
+    print(f"ota_noise_white_nv = {ota.noise_white * 1e9:.3f}")
+    print(f"ota_noise_corner_khz = {ota.noise_corner_hz / 1e3:.3f}")
+    print(f"ota_offset_uv = {ota.offset * 1e6:.3g}")
+    print(f"switch_ohm = {switch:.2f}")
+    print(f"transistor_f3db_mhz = {transistor_f3db / 1e6:.5f}")
+    print(f"f3db_mhz = {model_f3db / 1e6:.5f}")
+    print(f"f3db_ideal_ota_mhz = {ideal.f3db() / 1e6:.5f}")
+    print(f"f3db_error_pct = {abs(error):.3f}")
+    print(f"vn_in_uv = {channel.input_noise(temperature) * 1e6:.3f}")
+    print(f"im3_dbc = {channel.im3():.2f}")
+    print(f"vos_in_uv = {channel.input_offset() * 1e6:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kasbb_model import Channel, Stage, butterworth_stage, ideal_ota  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/kasbb.toml"
+OUT = ROOT / "build" / "plots"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "slow", "fast")
+COMMANDS = (
+    ["ac", "im3", "--corner", "tt,slow,fast"],
+    ["noise", "--corner", "tt"],
+)
+
+
+class PlotError(Exception):
+    pass
+
+
+def columns(path):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    if rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
+        raise PlotError(f"{path}: too few rows or non-finite values")
+    return rows[:, 0], rows[:, 1]
+
+
+def ideal_response(frequency, f0=0.960e6):
+    channel = Channel(Stage(*butterworth_stage(f0, 0.5412, 4), c_inner=0.0, ota=ideal_ota()),
+                      Stage(*butterworth_stage(f0, 1.3066, 1), c_inner=0.0, ota=ideal_ota()))
+    return 20 * np.log10(np.abs(channel.gain(frequency)))
+
+
+def response_plot(pyplot, target):
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, gain = columns(OUT / "spec" / "ac" / corner / "response.txt")
+        axis.semilogx(frequency, gain, label=f"{corner}, extracted OTA")
+    axis.semilogx(frequency, ideal_response(frequency), color="black", linestyle="--",
+                  label="ideal Butterworth, 0.960 MHz")
+    axis.set_xlim(1e4, 1e8)
+    axis.set_ylim(-80, 20)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    pyplot.close(figure)
+
+
+def noise_plot(pyplot, target):
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    runs = sorted((OUT / "spec" / "noise").glob("tt*"))
+    if not runs:
+        raise PlotError("no noise runs in build/plots")
+    for run in runs:
+        frequency, density = columns(run / "noise_density.txt")
+        label = run.name.replace("tt_temp_", "") + " C" if "temp" in run.name else run.name
+        axis.loglog(frequency, density * 1e9, label=f"tt, {label}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    pyplot.close(figure)
+
+
+def spectrum_plot(pyplot, target):
+    time, value = columns(OUT / "spec" / "im3" / "slow" / "im3.txt")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    count = int(round(100e-6 / step))
+    samples = value[-count:] - np.mean(value[-count:])
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) / count
+    frequency = np.fft.rfftfreq(count, step)
+    level = 20 * np.log10(np.maximum(spectrum, 1e-12) / np.max(spectrum))
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axis.stem(frequency / 1e3, level, bottom=-160, markerfmt=" ", basefmt=" ")
+    axis.set_xlim(0, 400)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title("0.5 Vppd a tone at 100 and 110 kHz, slow corner, extracted OTA")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet curves from the benches")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--plot-only", action="store_true", help="read the runs already in build/plots")
+    arguments = parser.parse_args(argv)
+    if not arguments.plot_only:
+        for index, command in enumerate(COMMANDS):
+            out = OUT if index == 0 else OUT / "noise_run"
+            full = ["signoff", "sim", CONFIG] + command + ["--out", str(out), "-j", str(arguments.jobs)]
+            print("$ " + " ".join(full), flush=True)
+            subprocess.run(full, cwd=ROOT, check=False)
+        noise_from = OUT / "noise_run" / "spec" / "noise"
+        noise_to = OUT / "spec" / "noise"
+        if noise_to.exists():
+            subprocess.run(["rm", "-rf", str(noise_to)], check=True)
+        noise_from.rename(noise_to)
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    response_plot(pyplot, DOC / "response.png")
+    noise_plot(pyplot, DOC / "noise_density.png")
+    spectrum_plot(pyplot, DOC / "im3_spectrum.png")
+    print("plots: doc/response.png, doc/noise_density.png, doc/im3_spectrum.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)
