@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, and R14 to R16 from the review of the plan for the drawn OTA.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, and R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R8
      - The testmode bench drives the multiplexer from ideal sources, so the controller's reset state and edges never reach ngspice.
      - minor for locked rows
-     - Not fixed yet. The bench says that its controls are testbench sources. The controller does not exist, and the item is on the pending list.
-     - testmode bench message, pending item testmode_cosim
+     - The testmode bench runs kasbb_testctl in Icarus through d_cosim (bench/testctl_cosim.sv, built by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
+     - testmode_offset row (20 samples, 66 uV at tt extracted), and its runs at slow and fast (62 and 71 uV)
    * - R9
      - The series switches conduct through the nfet alone at 0.3 vdd, and their Ron modulation uses most of the IM3 margin at slow.
      - costs margin
@@ -70,23 +70,23 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - S2
      - With a two-flop csn synchroniser, two sclk cycles after csn rises cannot apply a frame, so the channel stays in normal mode.
      - blocks test mode
-     - Not built yet. The controller will require at least four sclk cycles with csn high after every frame, and its cocotb bench will stop sclk after exactly that minimum.
-     - pending item kasbb_testctl
+     - csn and sdi pass the same two flops, so a frame applies on the third rising edge after csn rises. The product rule is at least four sclk cycles with csn high after every frame and between frames. The cocotb bench checks that the frame has not applied after two edges and has after three, and stops sclk after exactly four, and the testmode bench sends its frames with exactly four.
+     - logic_bench row (four_edges test of the cocotb bench), testmode_offset row through d_cosim
    * - R11
      - With the sense ports opened the common-mode loop gain starts near -180 degrees, because the pair tail closes a positive common-mode loop through the filter network. The closed loop stands on its low-frequency gain (29 dB at slow), and the rail cases never start from zero supply.
      - costs margin
-     - cmstart has a power-up case in which vdd, the reference and the source common mode ramp from 0 V over 5 us with every node at 0 V. The CMFB error is within 10 mV when vdd is final at tt, slow and fast, with both OTAs extracted. The datasheet is not written yet and must state the conditional stability.
-     - cmfb_settle row (power-up case), pending item datasheet
+     - cmstart has a power-up case in which vdd, the reference and the source common mode ramp from 0 V over 5 us with every node at 0 V. The CMFB error is within 10 mV when vdd is final at tt, slow and fast, with both OTAs extracted. The datasheet states the conditional stability and the 29 dB of low-frequency gain at slow under Limits of use.
+     - cmfb_settle row (power-up case), doc/datasheet.rst
    * - R12
      - With the output common mode at 0.3 vdd each output swings down to about 0.24 V at slow at the specified two tones of 0.5 Vppd, and two tones of 1 Vppd drive it to about 0 V, where it clips (IM3 -47 dBc).
      - costs margin
-     - None in the circuit. No row fails. The usable swing will come from the amplitude sweep of make sweep, which waits on the model.
-     - im3 row at slow, pending items sweep and datasheet
+     - None in the circuit. No row fails. make sweep runs the im3 bench at slow with its tone_scale parameter from 0.25 to 1.0 Vppd a tone. IM3 is -61.2 dBc at 0.9 Vppd and -47.1 dBc at 1.0 Vppd, and the datasheet gives 0.9 Vppd a tone as the usable level at slow.
+     - im3 row at slow, make sweep (doc/sweep.rst), doc/datasheet.rst
    * - R13
      - ff at -40 C with low R and C, and ss at 85 C with high R and C, leave the 0.75 to 1.25 MHz window, because the kit's R and C spread alone (0.758 to 1.269 times) is wider than the window.
      - product limit
-     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). The whole box will be reported from the model sweep.
-     - f3db row at the three corners, pending item sweep
+     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). make sweep runs the model bench at all 27 points of the box, each with the transistor channel beside the model. The window is left at ff and -40 C (1.296 MHz, 3.7 % above) and at ss and 85 C (0.738 MHz, 1.6 % below), and the datasheet states both.
+     - f3db row at the three corners, make sweep (doc/sweep.rst), doc/datasheet.rst
    * - R14
      - The ota bench read each device's operating point through @m probes, which an extracted netlist renumbers, so the run would void and ota_gain would have no value.
      - blocks ota_gain once drawn
@@ -102,3 +102,13 @@ The plan was reviewed before design work by readers who saw only the requirement
      - blocks cmfb_settle
      - The power-up case compares each stage's common mode with v(vcm) at the same instant, from the moment vdd is final. vcm_startup_us is printed apart (9.3 us at tt, 10.1 us at slow, 8.4 us at fast, extracted run).
      - cmfb_settle row, cmstart figure vcm_startup_us
+   * - R17
+     - The model cannot read the filter's R and C from the bench netlist, which holds only the listed cells, and nominal w and l miss the corner's sheet resistance, temperature and capacitance by over 20 % at slow and fast.
+     - blocks model_f3db
+     - The model bench reads kasbb_stage1_rc and kasbb_stage2_rc from spice/ and places every element alone between sources under the corner's header, so each resistor comes from its DC current and each capacitor from its admittance at 1 MHz, keyed by instance name. The switch resistance comes from a DC run of kasbb_testmux, and the OTA's gain, open loop, noise density, offset and DC transfer from runs of kasbb_ota fed by kasbb_bias. The model then lands within 0.3 % of the transistors at every corner of the box.
+     - model_f3db row, make sweep
+   * - R18
+     - A planted model fault that swaps R2 and R3 of a stage moves only the DC gain, because the MFB denominator is symmetric in R2 and R3, so model_f3db does not catch it.
+     - blocks the model fault
+     - The planted fault stage2_r1_r3_swapped swaps the wiring of stage 2's R1 and R3 and keeps their names. The transistors' -3 dB frequency falls to 0.652 MHz at tt while the model stays at 0.958 MHz, an error of 47 %.
+     - faults check of signoff/kasbb.toml (stage2_r1_r3_swapped caught by model_f3db)

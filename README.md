@@ -9,29 +9,46 @@ kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz 
           input short        └──── observe switches, 2 kohm ────┘
                                           └─ testp / testn
  ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
- short, obs1, obs2 from the serial test controller (not built yet)
+ short, obs1, obs2 from kasbb_testctl (mode_i or mode_q), set over rst_n, sclk, csn, sdi, sdo
 ```
+
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the test-mode frames, the results at each corner with their curves, and the limits of use.
 
 ## Results
 
-Two runs give the figures below. The extracted run is `signoff run signoff/kasbb.toml`, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. The schematic run is `signoff sim signoff/kasbb.toml ac loop ota cmstart im3 noise offset testmode supply --schematic`, with the same netlists and the OTA schematic in place of its layout. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds.
+Three sources give the figures below. The extracted run is `signoff run signoff/kasbb.toml`, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. The schematic run is `signoff sim signoff/kasbb.toml ac loop ota cmstart im3 noise offset testmode supply model --schematic`, with the same benches and the OTA schematic in place of its layout. The model column is the model bench of the extracted run (model/bench.py), which simulates the OTA, the multiplexer switch and every element of the two stage networks at the corner, feeds model/kasbb_model.py with them, and compares it with the channel's AC response on the same netlists. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds.
 
-| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
-|---|---|---|---|---|---|---|---|---|
-| -3 dB frequency | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.962 MHz | 0.789 MHz | 1.211 MHz | 0.960 MHz | 0.788 MHz | 1.209 MHz | ac |
-| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.15 mV | | | 0.87 mV | | | offset |
-| Phase margin, stage 1 differential | 55 deg | 104 deg | 112 deg | 99 deg | 101 deg | 108 deg | 96 deg | loop |
-| Phase margin, stage 2 differential | 55 deg | 95 deg | 101 deg | 89 deg | 92 deg | 98 deg | 87 deg | loop |
-| Phase margin, stage 1 common mode | 55 deg | 72 deg | 76 deg | 69 deg | 70 deg | 75 deg | 68 deg | loop |
-| Phase margin, stage 2 common mode | 55 deg | 68 deg | 73 deg | 66 deg | 67 deg | 71 deg | 65 deg | loop |
-| OTA DC gain, CMFB closed, unloaded | 60 dB | 85.3 dB | 89.0 dB | 79.6 dB | 85.3 dB | 89.0 dB | 79.6 dB | ota |
-| CMFB settling, either rail or power-up | 10 us | 0.49 us | 0.81 us | 0.45 us | 0.56 us | 0.92 us | 0.52 us | cmstart |
-| Two-tone IM3, 0.5 Vppd a tone | -60 dBc | -85.7 dBc | -75.0 dBc | -86.7 dBc | -85.7 dBc | -75.0 dBc | -86.7 dBc | im3 |
-| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 34.1, 38.9 uV | | | 34.1, 38.9 uV | | | noise |
-| Test-pin offset match, worst of 20 samples | 100 uV | 57 uV | | | 66 uV | | | testmode |
-| Supply current | 2.5 mA | 1.35 mA | | | 1.35 mA | | | supply |
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.962 MHz | 0.789 MHz | 1.211 MHz | 0.960 MHz | 0.788 MHz | 1.209 MHz | 0.958 MHz | 0.787 MHz | 1.206 MHz | ac, model |
+| Model -3 dB error against the transistors | 3 % | 0.17 % | 0.13 % | 0.24 % | 0.21 % | 0.15 % | 0.28 % | | | | model |
+| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.15 mV | | | 0.87 mV | | | | | | offset |
+| Phase margin, stage 1 differential | 55 deg | 104 deg | 112 deg | 99 deg | 101 deg | 108 deg | 96 deg | | | | loop |
+| Phase margin, stage 2 differential | 55 deg | 95 deg | 101 deg | 89 deg | 92 deg | 98 deg | 87 deg | | | | loop |
+| Phase margin, stage 1 common mode | 55 deg | 72 deg | 76 deg | 69 deg | 70 deg | 75 deg | 68 deg | | | | loop |
+| Phase margin, stage 2 common mode | 55 deg | 68 deg | 73 deg | 66 deg | 67 deg | 71 deg | 65 deg | | | | loop |
+| OTA DC gain, CMFB closed, unloaded | 60 dB | 85.3 dB | 89.0 dB | 79.6 dB | 85.3 dB | 89.0 dB | 79.6 dB | | | | ota |
+| CMFB settling, either rail or power-up | 10 us | 0.49 us | 0.81 us | 0.45 us | 0.56 us | 0.92 us | 0.52 us | | | | cmstart |
+| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.7 dBc | -75.0 dBc | -86.7 dBc | -85.7 dBc | -75.0 dBc | -86.7 dBc | -80.5 dBc | -79.7 dBc | -80.5 dBc | im3, model |
+| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 34.1, 38.9 uV | | | 34.1, 38.9 uV | | | 33.4 uV (27 C) | | | noise, model |
+| Test-pin offset match, worst of 20 samples | 100 uV | 56 uV | | | 66 uV | | | | | | testmode |
+| Supply current | 2.5 mA | 1.35 mA | | | 1.35 mA | | | | | | supply |
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.1 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 0.97 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (79.6 dB at fast). The rows of the Python model, the test controller and its flow are not built yet and stand in signoff/pending.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.1 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 0.97 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (79.6 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself, run in Icarus through d_cosim, and the row also holds at slow (62 uV) and fast (71 uV) in `signoff sim signoff/kasbb.toml testmode --corner slow` and `--corner fast`. With an ideal OTA the model would give 0.998 MHz at tt, 3.9 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations.
+
+The test controller is judged apart from the analog corners, in the extracted run:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks, cocotb bench (1695 checks) and reset test (108 checks) | 0 | 0 | logic |
+| Outputs unknown after reset | 0 | 0 | logic |
+| Setup slack, worst of slow and fast, 5 % derate | 0 ns | 27.83 ns (slow) | flow |
+| Hold slack, worst of slow and fast, 5 % derate | 0 ns | 0.157 ns (fast) | flow |
+| Violations after detailed routing | 0 | 0 | flow |
+
+Four planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
+
+`make sweep` runs the model bench over the whole box of process, supply and temperature and the im3 bench against the tone level at slow. It is not part of CI, and its results, with the commands that made them, are in doc/sweep.rst. The untuned -3 dB frequency leaves the 0.75 to 1.25 MHz window at ff and -40 C (1.296 MHz) and at ss and 85 C (0.738 MHz), and IM3 reaches -60 dBc at slow between 0.9 and 1.0 Vppd a tone.
 
 ## Layout
 
@@ -44,15 +61,15 @@ signoff/kasbb_ota.toml checks the drawn OTA alone: Magic and KLayout DRC, LVS by
 ## Use
 
 ```
-make run     # every bench at tt, then the table of results
+make run     # every bench at tt, the model and the logic bench, then the table of results
 make test    # pytest, the GDS, signoff run on both configurations, then the open items
 ```
 
-`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. .ci/run installs the Python packages of requirements.txt and calls `make test`.
+`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/testctl_cosim (bench/testctl_cosim.sv around rtl/kasbb_testctl.sv), which the testmode bench loads through d_cosim, and `make run` and `make signoff` build it first. `make logic` and `make flow` run the controller's bench and its OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves. .ci/run installs Icarus where it is missing and the Python packages of requirements.txt, and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), the SKY130 kit under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Ports of kasbb_channel
 
@@ -72,8 +89,11 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: kasbb_ota, kasbb_bias, kasbb_testmux (the signoff cells), kasbb_stage1, kasbb_stage2, kasbb_channel |
+| rtl/ | kasbb_testctl, the serial test controller |
+| model/ | the Python model, its command bench and decks, and the sweep and plot scripts |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
 | layout/ | the drawing script of kasbb_ota and the script that renders its picture |
-| bench/ | ngspice testbenches, their shared fixture and the IM3 post script |
+| bench/ | ngspice testbenches, their shared fixture, the IM3 post script, the d_cosim wrapper, and the logic and flow benches |
 | signoff/ | the two configurations, the locked limits and the open items |
-| tests/ | pytest cases, and planted faults under tests/faults |
-| doc/ | design review table, design failure notes and the layout picture |
+| tests/ | pytest cases, the cocotb bench and reset test under tests/logic, own inputs under tests/cases, and planted faults under tests/faults |
+| doc/ | datasheet and its curves, sweep results, design review table and design failure notes |
