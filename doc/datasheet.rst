@@ -204,12 +204,12 @@ The readback is loaded on falling sclk edges while csn is high and shifted out o
 
 ::
 
-   sclk  ____/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\____/‾\_/‾\_/‾\_/‾\____
-   csn   ‾‾\___________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   sdi   ===X b7X b6X b5X b4X b3X b2X b1X b0X=========================
-   sdo   ===X e X 0 X q2X q1X q0X i2X i1X i0X=========================
-   mode  ======================================= old ====X== new ====
-                                                 1    2   3   4
+   sclk  _______/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\____/‾‾\__/‾‾\__/‾‾\__/‾‾\___
+   csn   ‾‾‾‾\_________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   sdi   ====X b7  X b6  X b5  X b4  X b3  X b2  X b1  X b0  X=============================
+   sdo   ====X err X 0   X q2  X q1  X q0  X i2  X i1  X i0  X=============================
+   mode  ============================================================= old ===X== new =====
+                                                                  1     2     3     4
 
 csn and sdi change after a falling sclk edge and must settle within 20 ns of it. The tester samples sdo before the next rising edge.
 
@@ -415,6 +415,21 @@ OTA and layout
    kasbb_ota as drawn by layout/kasbb_ota.py.
 
 kasbb_ota is the one drawn block. The input pair (640/0.2 um a side) sits in weak inversion at about 50 uA a side with its n-well on the common source, and a pfet cascode with its gate on vss lifts its output resistance. The first-stage loads are 10/5 um nfets set wholly by the CMFB, with a 2 uA degenerated bleed into each first-stage output so that the CMFB recovers from either rail. The second stage runs 250 uA a side with a 2.45 pF Miller capacitor and a 1.1 kohm nulling resistor on each side. The CMFB senses the outputs through two 270 kohm res_high_po strings, each bridged by 0.5 pF.
+
+::
+
+   ┌────────────────────────────────────────────────────────┐  211.9 um
+   │   cc1 pair   │  cs1 sense  │  cs2 sense  │  cc2 pair   │  MIM
+   │ r5a rz1   │  rs1 strips    │   rs2 strips   │  rz2 r5b │  res_high_po
+   │    xm5a │ xm8 xmt xme │  xmb  │ xme xmt xm9 │ xm5b     │  pfets on ib
+   │     dummy │ CMFB pair xmea/xmeb (ABBA) x 6 │ dummy     │  well on tailc
+   │     dummy │ input pair xm1/xm2 (ABBA) x 8  │ dummy     │  well on tail
+   │           cascode xm1c      │      cascode xm2c        │  wells on c1, c2
+   │               CMFB diodes xmda/xmdb ABBA               │
+   │             first-stage loads xm3/xm4 ABBA             │
+   │             output nfets xm6/xm7 ABBAABBA              │
+   └────────────────────────────────────────────────────────┘  0
+   0                                                  101.6 um
 
 The cell is 101.6 um by 211.9 um (21,532 um2). From the bottom, the rows are the output nfets (common centroid ABBAABBA), the first-stage loads (ABBA), the CMFB diodes (ABBA), the two cascodes in the wells of their own sources, the input pair as (ABBA) x 8 two-finger units with a dummy at each end in its own n-well, the CMFB pair as (ABBA) x 6 with dummies in its own well, and one mirror-symmetric row of every pfet on ib. The poly resistors and the MIM capacitors lie above them. Every row has its own tap ring. Magic DRC, KLayout DRC and netgen LVS are clean in ``signoff run signoff/kasbb_ota.toml``, which also holds the gain row on the extracted OTA (79.6 dB at fast).
 
