@@ -220,7 +220,10 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     directory = Path(environment("SIGNOFF_DIR"))
-    temperature = float(environment("SIGNOFF_TEMP"))
+    try:
+        temperature = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise ModelError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}, not a number")
     for path in (header, netlist):
         if not Path(path).is_file() or Path(path).stat().st_size == 0:
             raise ModelError(f"{path} is missing or empty")
@@ -240,6 +243,7 @@ def main():
         for names in ROLES.values():
             require(rc_figures, [f"{stage}.{name}" for name in names], "rc.sp")
 
+    # the bench's 50 ohm source and the series switch join stage 1's r1
     source = 50.0
     channel = Channel(stage_from(rc_figures, "stage1", ota, series=source + switch),
                       stage_from(rc_figures, "stage2", ota))

@@ -41,6 +41,12 @@ def ideal_response(frequency, f0=0.960e6):
     return 20 * np.log10(np.abs(channel.gain(frequency)))
 
 
+def save(pyplot, figure, target):
+    figure.tight_layout()
+    figure.savefig(target)
+    pyplot.close(figure)
+
+
 def response_plot(pyplot, target):
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
@@ -54,9 +60,7 @@ def response_plot(pyplot, target):
     axis.set_ylabel("gain (dB)")
     axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    pyplot.close(figure)
+    save(pyplot, figure, target)
 
 
 def noise_plot(pyplot, target):
@@ -72,9 +76,7 @@ def noise_plot(pyplot, target):
     axis.set_ylabel("input noise (nV/sqrt(Hz))")
     axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    pyplot.close(figure)
+    save(pyplot, figure, target)
 
 
 def spectrum_plot(pyplot, target):
@@ -93,9 +95,7 @@ def spectrum_plot(pyplot, target):
     axis.set_ylabel("level (dBc)")
     axis.set_title("0.5 Vppd a tone at 100 and 110 kHz, slow corner, extracted OTA")
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    pyplot.close(figure)
+    save(pyplot, figure, target)
 
 
 def main(argv=None):

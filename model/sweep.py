@@ -95,6 +95,15 @@ def last_line(path):
     return lines[-1] if lines else f"{Path(path).name} empty"
 
 
+def window_verdict(f3db_mhz):
+    low, high = WINDOW_MHZ
+    if f3db_mhz < low:
+        return f"{100 * (low - f3db_mhz) / low:.1f} % below"
+    if f3db_mhz > high:
+        return f"{100 * (f3db_mhz - high) / high:.1f} % above"
+    return "inside"
+
+
 def number(value, digits=3):
     return "failed" if value is None else f"{value:.{digits}f}"
 
@@ -125,15 +134,10 @@ def write_report(path, box_command, box, swing_command, swing):
         "     - Window",
     ]
     for point in box:
-        inside = point["transistors"] is not None and WINDOW_MHZ[0] <= point["transistors"] <= WINDOW_MHZ[1]
         if point["transistors"] is None:
             verdict = f"run failed: {point.get('failure', '')}"
-        elif inside:
-            verdict = "inside"
-        elif point["transistors"] < WINDOW_MHZ[0]:
-            verdict = f"{100 * (WINDOW_MHZ[0] - point['transistors']) / WINDOW_MHZ[0]:.1f} % below"
         else:
-            verdict = f"{100 * (point['transistors'] - WINDOW_MHZ[1]) / WINDOW_MHZ[1]:.1f} % above"
+            verdict = window_verdict(point["transistors"])
         lines += [
             f"   * - {point['corner']}",
             f"     - {point['vdd']:g}",
@@ -172,6 +176,8 @@ def plot(box, swing, box_png, swing_png):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    from plots import save
+
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     markers = {"slow": "v", "tt": "o", "fast": "^"}
     for corner in CORNERS:
@@ -190,9 +196,7 @@ def plot(box, swing, box_png, swing_png):
     axis.set_title("model (lines) and transistors (x)")
     axis.legend(fontsize=6, ncol=3)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(box_png)
-    pyplot.close(figure)
+    save(pyplot, figure, box_png)
 
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     measured = [p for p in swing if p["transistors"] is not None]
@@ -205,9 +209,7 @@ def plot(box, swing, box_png, swing_png):
     axis.set_title("two tones at 100 and 110 kHz, slow corner")
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(swing_png)
-    pyplot.close(figure)
+    save(pyplot, figure, swing_png)
 
 
 def main(argv=None):

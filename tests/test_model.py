@@ -283,3 +283,14 @@ def test_bench_with_empty_netlist_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "missing or empty" in result.stderr
+
+
+def test_bench_with_garbled_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="warm")
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP is 'warm'" in result.stderr
