@@ -263,10 +263,19 @@ def test_bad_transfer_fails(case, message):
         bench.read_transfer(CASES / case)
 
 
+def run_bench(environment):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def signoff_environment(tmp_path, header, netlist, temperature="27"):
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP=temperature)
+
+
 def test_bench_without_signoff_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_bench(environment)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert "f3db_error_pct" not in result.stdout
@@ -277,10 +286,7 @@ def test_bench_with_empty_netlist_fails(tmp_path):
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="27")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_bench(signoff_environment(tmp_path, header, netlist))
     assert result.returncode != 0
     assert "missing or empty" in result.stderr
 
@@ -288,9 +294,6 @@ def test_bench_with_empty_netlist_fails(tmp_path):
 def test_bench_with_garbled_temperature_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="warm")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_bench(signoff_environment(tmp_path, header, header, temperature="warm"))
     assert result.returncode != 0
     assert "SIGNOFF_TEMP is 'warm'" in result.stderr
