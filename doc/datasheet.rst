@@ -47,7 +47,7 @@ Each stage puts R1 from its input to an inner node X, R2 from X to the output, R
      - 69.4 pF
      - 5.1 pF
 
-C1 and C2 sit 4.0 % under the ideal-amplifier values, because the OTA's bandwidth of about 46 MHz lowers each pole frequency by about that much.
+C1 and C2 sit 4.0 % under the ideal-amplifier values, because the OTA's gain-bandwidth of about 46 MHz (46 to 48 MHz over the three corners, model bench of the extracted run) lowers each pole frequency by about that much.
 
 Pins
 ----
@@ -130,8 +130,6 @@ Operating conditions
      - 2 pF a side, 50 kohm differential
    * - Output level
      - 0.5 Vppd a tone for the IM3 figure, at most 0.9 Vppd a tone at slow (see Limits of use)
-   * - Supply current
-     - 1.35 mA at tt
 
 Test modes
 ----------
@@ -348,7 +346,7 @@ Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml
      -
      -
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the extracted and schematic runs are different draws of the same statistics. Over 300 samples on the extracted OTAs the offset sigma is 0.97 mV. The model with an ideal OTA gives 0.998 MHz at tt, 3.9 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the extracted and schematic runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (``signoff sim signoff/kasbb.toml offset --samples 300``) the offset sigma is 0.97 mV. The model with an ideal OTA gives 0.998 MHz at tt, 3.9 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
 The test controller is judged apart from the analog corners.
 
@@ -438,8 +436,8 @@ Limits of use
 
 The untuned -3 dB frequency follows the kit's R and C spread, which is wider than the 0.75 to 1.25 MHz window. The three signed-off corners hold, but two corners of the box do not. At ff with low R and C it reaches 1.296 MHz at -40 C (3.7 % above the window) and 1.252 MHz at 27 C, and at ss with high R and C it falls to 0.738 MHz at 85 C (1.6 % below). The supply moves it by less than 0.3 %. These figures come from the transistors at each point of ``make sweep``, with the model within 0.3 % of them. An RC tuning loop is needed to hold the window over the whole box.
 
-The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone, and two tones of 1.0 Vppd clip the output and give -47 dBc. IM3 stays below -60 dBc up to 0.9 Vppd a tone at slow (-61.2 dBc), which is the usable output level. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
+The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -47.1 dBc, and IM3 stays below -60 dBc up to 0.9 Vppd a tone (-61.2 dBc), which is the usable output level. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
 
-The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow. The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.1 us at slow after such a ramp to come within 10 mV.
+The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.1 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
 
 The model predicts the response, the noise and the IM3 at the specified level. Its IM3 comes from each OTA's DC transfer cubic held down by the loop gain at the product, which gives -80 dBc at every corner against -75 dBc on the transistors at slow, so the transistor figure stands for sign-off. Noise figures come from .noise, and the transient runs carry no device noise.
