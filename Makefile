@@ -2,8 +2,10 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply model logic
+CROSSED = slow_hot,fast_cold,fast_hot_low,slow_cold_high,slow_fastrc,fast_slowrc,sf_cold,fs_cold
+JOBS ?= 8
 
-.PHONY: run op gds cosim picture plots test pytest signoff logic flow sweep
+.PHONY: run op gds cosim picture plots test pytest signoff logic flow sweep crossed
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
@@ -30,6 +32,15 @@ op:
 	  echo "$$corner"; sed -n '/^device/,/^ota_sat_margin_mv/p' build/signoff/kasbb.sim.ota_op/spec/ota_op/$$corner/run.log; \
 	done >> build/op.log
 	@cat build/op.log
+
+crossed: gds cosim
+	@mkdir -p build/crossed
+	@signoff sim bench/crossed.toml ota_op --schematic --corner $(CROSSED) -j $(JOBS) > build/crossed/ota_op.log 2>&1; \
+	grep -E 'ota_sat_margin_mv|rror' build/crossed/ota_op.log
+	@for bench in ac ota loop cmstart im3 noise offset testmode supply model; do \
+	  signoff sim bench/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) > build/crossed/$$bench.log 2>&1; \
+	  grep -E '^row|rror' build/crossed/$$bench.log; \
+	done
 
 plots: gds
 	$(PYTHON) model/plots.py

@@ -26,11 +26,22 @@ foreach dev xm1 xm2 xm1c xm2c xmt xm8 xm9 xm5a xm5b xme xmea xmeb
     let margin_min = margin
   end
 end
-foreach dev xm3 xm4 xm6 xm7 xmda xmdb
+foreach dev xm6 xm7
   let id = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id]*1e6
   let vgs = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs]
   let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = (abs(vds) - abs(vdsat))*1000
+  echo "$dev $&id $&vgs $&vds $&vdsat $&margin"
+  if margin < margin_min
+    let margin_min = margin
+  end
+end
+foreach dev xm3 xm4 xmda xmdb
+  let id = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+  let vgs = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vgs]
+  let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin = (abs(vds) - abs(vdsat))*1000
   echo "$dev $&id $&vgs $&vds $&vdsat $&margin"
   if margin < margin_min

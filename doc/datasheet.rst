@@ -214,7 +214,7 @@ csn and sdi change after a falling sclk edge and must settle within 20 ns of it.
 Performance
 -----------
 
-Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. Schematic is ``signoff sim signoff/kasbb.toml BENCH --schematic`` with the same benches. Model is the model bench (model/bench.py) in the extracted run, which feeds model/kasbb_model.py from block runs at the same corner and compares it with the channel's AC response on the same netlists. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The testmode figures at slow and fast come from ``signoff sim signoff/kasbb.toml testmode --corner slow`` and ``--corner fast``, since the row is judged at tt.
+Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. Schematic is ``signoff sim signoff/kasbb.toml BENCH --schematic`` with the same benches. Model is the model bench (model/bench.py) in the extracted run, which feeds model/kasbb_model.py from block runs at the same corner and compares it with the channel's AC response on the same netlists. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The test-pin match is judged at tt and, by the testmode_offset_low_supply row, at fast on the 1.62 V supply. The -3 dB frequency at both ends of the temperature range is the f3db_temperature row, which is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -236,35 +236,41 @@ Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml
      - schematic
      - 0.962 MHz
      - 0.789 MHz
-     - 1.211 MHz
+     - 1.212 MHz
    * -
      -
      - model
      - 0.958 MHz
      - 0.787 MHz
      - 1.206 MHz
+   * - -3 dB frequency at -40 C and 85 C
+     - 0.75 to 1.25 MHz (open, see Limits of use)
+     - extracted
+     - 0.993, 0.927 MHz
+     - 0.788, 0.738 MHz
+     - 1.296, 1.209 MHz
    * - Model -3 dB error against the transistors
      - 3 %
      - model, extracted run
-     - 0.21 %
-     - 0.15 %
+     - 0.20 %
+     - 0.14 %
      - 0.28 %
    * -
      -
      - model, schematic run
      - 0.17 %
-     - 0.13 %
+     - 0.12 %
      - 0.24 %
    * - Input offset, sigma of 30 samples
      - 2.0 mV (stretch 1.5 mV)
      - extracted
-     - 0.87 mV
+     - 1.13 mV
      -
      -
    * -
      -
      - schematic
-     - 1.15 mV
+     - 1.22 mV
      -
      -
    * - Phase margin, stage 1 differential, worst mode
@@ -282,71 +288,83 @@ Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml
    * - Phase margin, stage 1 common mode, worst mode
      - 55 deg
      - extracted
-     - 70 deg
-     - 75 deg
-     - 68 deg
+     - 72 deg
+     - 76 deg
+     - 69 deg
    * - Phase margin, stage 2 common mode, worst mode
      - 55 deg
      - extracted
+     - 70 deg
+     - 73 deg
      - 67 deg
-     - 71 deg
-     - 65 deg
    * - OTA DC gain, CMFB closed, unloaded
      - 60 dB
      - extracted
-     - 85.3 dB
-     - 89.0 dB
-     - 79.6 dB
+     - 84.1 dB
+     - 86.2 dB
+     - 80.1 dB
    * - CMFB settling, either rail or power-up
      - 10 us
      - extracted
-     - 0.56 us
-     - 0.92 us
-     - 0.52 us
+     - 0.58 us
+     - 0.95 us
+     - 0.50 us
    * - Two-tone IM3, 0.5 Vppd a tone
      - -60 dBc (stretch -70 dBc on the model)
      - extracted
-     - -85.7 dBc
-     - -75.0 dBc
-     - -86.7 dBc
+     - -85.4 dBc
+     - -74.9 dBc
+     - -86.9 dBc
    * -
      -
      - model
-     - -80.5 dBc
-     - -79.7 dBc
-     - -80.5 dBc
+     - -80.3 dBc
+     - -79.6 dBc
+     - -80.2 dBc
    * - Input noise, 10 kHz to 1 MHz
      - 45 uV at tt, 27 and 85 C
      - extracted
-     - 34.1 uV (27 C), 38.9 uV (85 C)
+     - 32.2 uV (27 C), 37.2 uV (85 C)
      -
      -
    * -
      -
      - model
-     - 33.4 uV (27 C)
-     - 37.2 uV (-40 C)
-     - 30.2 uV (85 C)
+     - 31.5 uV (27 C)
+     - 35.1 uV (-40 C)
+     - 28.6 uV (85 C)
    * - Test-pin offset match, worst of 20 samples
      - 100 uV
      - extracted
-     - 66 uV
-     - 62 uV
-     - 71 uV
+     - 58 uV
+     -
+     -
    * -
      -
      - schematic
-     - 56 uV
+     - 61 uV
      -
      -
+   * - Test-pin offset match at 1.62 V, worst of 20 samples
+     - 100 uV
+     - extracted
+     -
+     -
+     - 72 uV
+   * -
+     -
+     - schematic
+     -
+     -
+     - 75 uV
    * - Supply current
      - 2.5 mA at tt
      - extracted
-     - 1.35 mA
+     - 1.34 mA
      -
      -
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the extracted and schematic runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (``signoff sim signoff/kasbb.toml offset --samples 300``) the offset sigma is 0.97 mV. The model with an ideal OTA gives 0.998 MHz at tt, 3.9 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the extracted and schematic runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (``signoff sim signoff/kasbb.toml offset --samples 300``) the offset sigma is 1.10 mV. The model with an ideal OTA gives 0.998 MHz at tt, 3.9 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
 The test controller is judged apart from the analog corners.
 
@@ -412,15 +430,15 @@ OTA and layout
 
    kasbb_ota as drawn by layout/kasbb_ota.py.
 
-kasbb_ota is the one drawn block. The input pair (640/0.2 um a side) sits in weak inversion at about 50 uA a side with its n-well on the common source, and a pfet cascode with its gate on vss lifts its output resistance. The first-stage loads are 10/5 um nfets set wholly by the CMFB, with a 2 uA degenerated bleed into each first-stage output so that the CMFB recovers from either rail. The second stage runs 250 uA a side with a 2.45 pF Miller capacitor and a 1.1 kohm nulling resistor on each side. The CMFB senses the outputs through two 270 kohm res_high_po strings, each bridged by 0.5 pF.
+kasbb_ota is the one drawn block. The input pair (640/0.2 um a side) sits in weak inversion at about 50 uA a side with its n-well on the common source, and a pfet cascode with its gate on vss lifts its output resistance. The first-stage loads are 10/5 um low-vt nfets set wholly by the CMFB, with a 2 uA degenerated bleed into each first-stage output so that the CMFB recovers from either rail. The second stage runs 250 uA a side with a 2.45 pF Miller capacitor and a 1.1 kohm nulling resistor on each side. The CMFB senses the outputs through two 270 kohm res_high_po strings, each bridged by 0.5 pF. Its error amplifier pair (360/0.18 um) sits in a well on vdd, whose body effect keeps the pair in saturation at ff, 85 C on the 1.62 V supply, and its diodes are low-vt like the loads.
 
 ::
 
-   ┌────────────────────────────────────────────────────────┐  211.9 um
+   ┌────────────────────────────────────────────────────────┐  217.6 um
    │   cc1 pair   │  cs1 sense  │  cs2 sense  │  cc2 pair   │  MIM
    │ r5a rz1   │  rs1 strips    │   rs2 strips   │  rz2 r5b │  res_high_po
    │    xm5a │ xm8 xmt xme │  xmb  │ xme xmt xm9 │ xm5b     │  pfets on ib
-   │     dummy │ CMFB pair xmea/xmeb (ABBA) x 6 │ dummy     │  well on tailc
+   │     dummy │ CMFB pair xmea/xmeb (ABBA) x 6 │ dummy     │  well on vdd
    │     dummy │ input pair xm1/xm2 (ABBA) x 8  │ dummy     │  well on tail
    │           cascode xm1c      │      cascode xm2c        │  wells on c1, c2
    │               CMFB diodes xmda/xmdb ABBA               │
@@ -429,15 +447,15 @@ kasbb_ota is the one drawn block. The input pair (640/0.2 um a side) sits in wea
    └────────────────────────────────────────────────────────┘  0
    0                                                  101.6 um
 
-The cell is 101.6 um by 211.9 um (21,532 um2). From the bottom, the rows are the output nfets (common centroid ABBAABBA), the first-stage loads (ABBA), the CMFB diodes (ABBA), the two cascodes in the wells of their own sources, the input pair as (ABBA) x 8 two-finger units with a dummy at each end in its own n-well, the CMFB pair as (ABBA) x 6 with dummies in its own well, and one mirror-symmetric row of every pfet on ib. The poly resistors and the MIM capacitors lie above them. Every row has its own tap ring. Magic DRC, KLayout DRC and netgen LVS are clean in ``signoff run signoff/kasbb_ota.toml``, which also holds the gain row on the extracted OTA (79.6 dB at fast).
+The cell is 101.6 um by 217.6 um (22,111 um2). From the bottom, the rows are the output nfets (common centroid ABBAABBA), the first-stage loads (ABBA), the CMFB diodes (ABBA), the two cascodes in the wells of their own sources, the input pair as (ABBA) x 8 two-finger units with a dummy at each end in its own n-well, the CMFB pair as (ABBA) x 6 with dummies in its own well on vdd, and one mirror-symmetric row of every pfet on ib. The poly resistors and the MIM capacitors lie above them. Every row has its own tap ring. Magic DRC, KLayout DRC and netgen LVS are clean in ``signoff run signoff/kasbb_ota.toml``, which also holds the gain row on the extracted OTA (80.1 dB at fast).
 
 Limits of use
 -------------
 
-The untuned -3 dB frequency follows the kit's R and C spread, which is wider than the 0.75 to 1.25 MHz window. The three signed-off corners hold, but two corners of the box do not. At ff with low R and C it reaches 1.296 MHz at -40 C (3.7 % above the window) and 1.252 MHz at 27 C, and at ss with high R and C it falls to 0.738 MHz at 85 C (1.6 % below). The supply moves it by less than 0.3 %. These figures come from the transistors at each point of ``make sweep``, with the model within 0.3 % of them. An RC tuning loop is needed to hold the window over the whole box.
+The untuned -3 dB frequency follows the kit's R and C spread, which is wider than the 0.75 to 1.25 MHz window. The three signed-off corners hold, but the same corners at the other end of the temperature range do not. At fast with -40 C the channel reaches 1.296 MHz (3.7 % above the window), and at slow with 85 C it falls to 0.738 MHz (1.6 % below), both in the f3db_temperature row of the extracted run, which stands in signoff/pending. With transistors and passives crossed as well, ``make crossed`` finds 0.726 to 1.316 MHz (doc/crossed.rst). The supply moves the corner by less than 0.3 % in ``make sweep``. The sheet resistance and capacitance corners alone span 1.674 to 1, more than the window's 1.667 to 1, so an RC tuning loop is needed to hold the window over the whole range.
 
-The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -47.1 dBc, and IM3 stays below -60 dBc up to 0.9 Vppd a tone (-61.2 dBc), which is the usable output level. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
+The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -46.9 dBc, and IM3 stays below -60 dBc up to 0.9 Vppd a tone (-60.5 dBc), which is the usable output level with little margin. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
 
-The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.1 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
+The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.2 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
 
-The model predicts the response, the noise and the IM3 at the specified level. Its IM3 comes from each OTA's DC transfer cubic held down by the loop gain at the product, which gives -80 dBc at every corner against -75 dBc on the transistors at slow, so the transistor figure stands for sign-off. Noise figures come from .noise, and the transient runs carry no device noise.
+The model predicts the response, the noise and the IM3 at the specified level. Its IM3 comes from each OTA's DC transfer cubic held down by the loop gain at the product, which gives -80 dBc at every corner against -75 dBc on the transistors at slow, so the transistor figure stands for sign-off. Noise figures come from .noise, and the transient runs carry no device noise. The noise row is specified at typical. With high R and C the input noise reaches 44.4 to 45.9 uV at 27 C and 52.1 to 54.1 uV at 85 C in ``make crossed``, because the resistor noise grows with R and the 10 kHz to 1 MHz band runs past the lowered corner.

@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The testmode bench drives the multiplexer from ideal sources, so the controller's reset state and edges never reach ngspice.
      - minor for locked rows
      - The testmode bench runs kasbb_testctl in Icarus through d_cosim (bench/testctl_cosim.sv, built by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
-     - testmode_offset row (20 samples, 66 uV at tt extracted), and its runs at slow and fast (62 and 71 uV)
+     - testmode_offset row (20 samples, 58 uV at tt extracted) and testmode_offset_low_supply row (72 uV at fast on 1.62 V)
    * - R9
      - The series switches conduct through the nfet alone at 0.3 vdd, and their Ron modulation uses most of the IM3 margin at slow.
      - costs margin
@@ -60,8 +60,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R10
      - A 5/1 um pfet diode at 10 uA puts ib at 0.29 V at slow, below what the kasbb_bias sink needs, and the CMFB pair cannot accept 0.486 V.
      - blocks every row at slow
-     - The ib diode is 10/0.5 um (ib at 0.43 V at slow), and the error-amplifier pair is 240/0.18 um with 84 mV across its tail at slow.
-     - ota bench ota_ib_node_v, ota_op operating-point table at slow (make op), pm_cmfb rows
+     - The ib diode is 10/0.5 um (ib at 0.43 V at slow). The error-amplifier pair is 360/0.18 um in a well on vdd, with low-vt loads and diodes, which leaves its tail 69 mV over saturation at slow and 53 mV at sf, -40 C, and the pair at least 167 mV at every crossed corner.
+     - ota bench ota_ib_node_v, ota_op operating-point table at slow (make op) and at the crossed corners (make crossed), pm_cmfb rows
    * - S1
      - The -3 dB and offset rows must hold with the OTAs extracted, but the only configuration is of kind models, so a layout that shifts the corner by 1 % would pass unseen.
      - blocks f3db_typ and offset_sigma as specified
@@ -80,13 +80,13 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R12
      - With the output common mode at 0.3 vdd each output swings down to about 0.24 V at slow at the specified two tones of 0.5 Vppd, and two tones of 1 Vppd drive it to about 0 V, where it clips (IM3 -47 dBc).
      - costs margin
-     - None in the circuit. No row fails. make sweep runs the im3 bench at slow with its tone_scale parameter from 0.25 to 1.0 Vppd a tone. IM3 is -61.2 dBc at 0.9 Vppd and -47.1 dBc at 1.0 Vppd, and the datasheet gives 0.9 Vppd a tone as the usable level at slow.
+     - None in the circuit. No row fails. make sweep runs the im3 bench at slow with its tone_scale parameter from 0.25 to 1.0 Vppd a tone. IM3 is -60.5 dBc at 0.9 Vppd and -46.9 dBc at 1.0 Vppd, and the datasheet gives 0.9 Vppd a tone as the usable level at slow.
      - im3 row at slow, make sweep (doc/sweep.rst), doc/datasheet.rst
    * - R13
      - ff at -40 C with low R and C, and ss at 85 C with high R and C, leave the 0.75 to 1.25 MHz window, because the kit's R and C spread alone (0.758 to 1.269 times) is wider than the window.
      - product limit
-     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). make sweep runs the model bench at all 27 points of the box, each with the transistor channel beside the model. The window is left at ff and -40 C (1.296 MHz, 3.7 % above) and at ss and 85 C (0.738 MHz, 1.6 % below), and the datasheet states both.
-     - f3db row at the three corners, make sweep (doc/sweep.rst), doc/datasheet.rst
+     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). make sweep runs the model bench at all 27 points of the box, each with the transistor channel beside the model. The window is left at ff and -40 C (1.296 MHz, 3.7 % above) and at ss and 85 C (0.738 MHz, 1.6 % below), and the datasheet states both. The f3db_temperature row now runs the locked corners at both temperature ends in CI and stands in signoff/pending.
+     - f3db row at the three corners, f3db_temperature row (on the pending list), make sweep (doc/sweep.rst), make crossed (doc/crossed.rst), doc/datasheet.rst
    * - R14
      - The ota bench read each device's operating point through @m probes, which an extracted netlist renumbers, so the run would void and ota_gain would have no value.
      - blocks ota_gain once drawn
@@ -100,7 +100,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R16
      - A power-up case timed from t = 0 against the final vcm measures the divider (about 210 kohm and 7 to 8 pF), which settles in about 10 us at slow.
      - blocks cmfb_settle
-     - The power-up case compares each stage's common mode with v(vcm) at the same instant, from the moment vdd is final. vcm_startup_us is printed apart (9.3 us at tt, 10.1 us at slow, 8.4 us at fast, extracted run).
+     - The power-up case compares each stage's common mode with v(vcm) at the same instant, from the moment vdd is final. vcm_startup_us is printed apart (9.3 us at tt, 10.2 us at slow, 8.4 us at fast, extracted run).
      - cmfb_settle row, cmstart figure vcm_startup_us
    * - R17
      - The model cannot read the filter's R and C from the bench netlist, which holds only the listed cells, and nominal w and l miss the corner's sheet resistance, temperature and capacitance by over 20 % at slow and fast.

@@ -72,3 +72,17 @@ Frames garbled by the adc bridge
 --------------------------------
 
 The first d_cosim testmode bench dropped every frame. An adc_bridge gives an unknown output between in_low and in_high, and Icarus took each 0 to x to 1 passage of sclk as two rising edges. Both thresholds are now vdd/2, and the bench prints the times at which short, obs1 and obs2 change, with no figure when a change is more than 20 ns from its frame's edge.
+
+CMFB pair out of saturation at ff, 85 C and 1.62 V
+--------------------------------------------------
+
+The crossed corners (``make crossed``) put ff transistors at 85 C on the low supply, which no signed-off corner does. There the testmode bench missed its 100 uV bound in two of 20 samples (184.7 uV and 125.4 uV). In the worse sample the OTA inputs sat 11.6 mV lower in input-short mode than in normal mode, where the source holds them near 0.3 vdd, because once the input is shorted they follow the stage output common mode, which was 14 mV under vcm. The OTA offset moved with them. In the ota_op bench the error amplifier pair sat 3 to 4 mV inside triode. Its drain is the diode voltage of the first-stage loads (1.03 V), while its source is only vcm plus a low ff threshold at 85 C (0.49 V plus 0.61 V).
+
+Two changes fix it. The pair now sits in a well on vdd, so its body effect lifts the common source, and it is 360 um wide instead of 240 um, which lowers its vsg again for the tail at sf, -40 C. Two end dummies of the drawn row, held off with their gates on vdd, are in the schematic too. The first-stage loads and the error amplifier diodes are nfet_01v8_lvt of the same size, which puts cmg 0.11 V lower at every corner. The well change alone kept the pair in saturation but left one sample of 20 at 118.5 uV, with the output common mode 8 mV under vcm, and the low-vt devices brought the same sample to 72.0 uV. The price is the low-vt mismatch (5.46 against 3.36 mV um), which raises the offset sigma at tt from 0.87 to 1.13 mV on the extracted OTAs (1.10 mV over 300 samples). The testmode_offset_low_supply row now runs this corner in CI.
+
+Other ways were simulated first. Longer pairs (0.22 to 1 um) moved the fault to the error amplifier tail at sf, -40 C. Loads of 16 um instead of 10 um gave the pair 107 mV but left 55.3 degrees of common-mode phase margin at ss with low R and C on the schematic. Low-vt loads with the old pair gave 93 mV for the pair and 66 mV for the tail.
+
+-3 dB frequency outside the window at crossed temperatures
+-----------------------------------------------------------
+
+At ss with high R and C and 85 C the channel reaches 0.738 MHz, and at ff with low R and C and -40 C it reaches 1.296 MHz. The kit's res_high_po sheet spans 277 to 370 ohm/sq and cap_mim_m3_1 spans 1.78 to 2.23 fF/um2, so the RC product alone spans 1.674 to 1, already more than the window's 1.667 to 1, and the resistor's 3 % a side over -40 to 85 C takes it further. ``make crossed`` also runs the ac bench at both temperature ends of each crossed corner, where the channel spans 0.726 to 1.316 MHz. Three ways were worked through on paper. Centring the typical corner cannot help, since lifting the low end to 0.75 MHz needs a 1.7 % higher corner and pulling the high end to 1.25 MHz needs a 3.6 % lower one. Narrower resistors put more of the value into the contact heads, which spread by only 12.5 % and carry no temperature coefficient, but even with half of each resistor in its heads the ratio only falls to about 1.70 to 1, while the narrower strips add mismatch. A faster OTA removes only its own droop of the corner (3.9 % at tt), which moves every corner by about the same factor. The f3db_temperature row therefore stays on the pending list with these figures until an RC tuning loop exists.

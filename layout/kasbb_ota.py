@@ -7,7 +7,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "lvtn": (125, 44),
     "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 RAIL_WIDTH, RAIL_PITCH = 0.3, 0.7
@@ -126,7 +126,7 @@ def ring(x1, y1, x2, y2, kind):
 # transistor rows
 # a segment is one diffusion of (finger width, l, strip nets, gate nets), and a gate net of None
 # is a dummy tied to the ring. strips run up to rails over the ring and gates down to rails under it
-def mos_row(kind, x_left, base, segments, ring_net):
+def mos_row(kind, x_left, base, segments, ring_net, low_vt=False):
     strips, gates, diffs = [], [], []
     x = x_left
     for finger, length, strip_nets, gate_nets in segments:
@@ -167,6 +167,8 @@ def mos_row(kind, x_left, base, segments, ring_net):
     for x1, x2, finger in diffs:
         rect("diff", x1, diff_y1, x2, diff_y1 + finger)
         rect(implant, x1 - 0.125, diff_y1 - 0.125, x2 + 0.125, diff_y1 + finger + 0.125)
+        if low_vt:
+            rect("lvtn", x1 - 0.25, diff_y1 - 0.25, x2 + 0.25, diff_y1 + finger + 0.25)
 
     for net, centre, finger in strips:
         cuts("licon", centre - 0.085, diff_y1 + 0.1, centre + 0.085, diff_y1 + finger - 0.1, 0.17, 0.17)
@@ -200,8 +202,8 @@ def row_width(segments):
     return sum(len(gates) * (length + SD_WIDTH) + SD_WIDTH for _, length, _, gates in segments) + len(segments) - 1
 
 
-def centred(kind, base, segments, ring_net):
-    return mos_row(kind, -row_width(segments) / 2, base, segments, ring_net)
+def centred(kind, base, segments, ring_net, low_vt=False):
+    return mos_row(kind, -row_width(segments) / 2, base, segments, ring_net, low_vt)
 
 
 # poly resistors
@@ -320,11 +322,11 @@ y = 0.0
 y = centred("n", y, [(10, 0.5, ["outp", "vss", "outn", "vss", "outp", "vss", "outn", "vss", "outp"],
                       ["x1", "x2", "x2", "x1", "x1", "x2", "x2", "x1"])], "vss") + 0.3
 
-# first-stage loads, ABBA
-y = centred("n", y, [(5, 5, ["x1", "vss", "x2", "vss", "x1"], ["cmg"] * 4)], "vss") + 0.3
+# first-stage loads, ABBA, low vt
+y = centred("n", y, [(5, 5, ["x1", "vss", "x2", "vss", "x1"], ["cmg"] * 4)], "vss", low_vt=True) + 0.3
 
-# cmfb diodes, ABBA
-y = centred("n", y, [(4.725, 5, ["cmg", "vss", "cmr", "vss", "cmg"], ["cmg", "cmr", "cmr", "cmg"])], "vss") + 0.3
+# cmfb diodes, ABBA, low vt
+y = centred("n", y, [(4.725, 5, ["cmg", "vss", "cmr", "vss", "cmg"], ["cmg", "cmr", "cmr", "cmg"])], "vss", low_vt=True) + 0.3
 
 # cascodes, each in the well of its own source
 cascode = [(10, 0.5, alternate("x1", "c1", 11), ["vss"] * 10)]
@@ -335,8 +337,8 @@ y = mos_row("p", 2.0, y, [(10, 0.5, alternate("x2", "c2", 11), ["vss"] * 10)], "
 # input pair, common centroid in the tail well
 y = centred("p", y, [(20, 0.2, *common_centroid("ABBA" * 8, "c1", "c2", "inp", "inn", "tail"))], "tail") + 0.3
 
-# cmfb pair, common centroid in its own well
-y = centred("p", y, [(10, 0.18, *common_centroid("ABBA" * 6, "cmg", "cmr", "cms", "vcm", "tailc"))], "tailc") + 0.3
+# cmfb pair, common centroid in a well on vdd
+y = centred("p", y, [(15, 0.18, *common_centroid("ABBA" * 6, "cmg", "cmr", "cms", "vcm", "tailc"))], "vdd") + 0.3
 
 # current sources on ib, mirror symmetric
 left_main = alternate("outp", "vdd", 26) + alternate("tail", "vdd", 6) + alternate("tailc", "vdd", 6)

@@ -19,9 +19,10 @@ xm2c x2 vss c2 c2 sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=1
 
 * first stage loads, set by the cmfb alone
 * 50 um2 at 0.5 v overdrive, gm3/gm1 of 0.26, because their flicker noise dominates.
+* low vt puts cmg 0.11 v lower, which the cmfb pair needs for its vds at ff, 85 c, 1.62 v
 * two fingers each, drawn abba
-xm3 x1 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
-xm4 x2 cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
+xm3 x1 cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
+xm4 x2 cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 nf=2 ad=4 as=2 pd=21.6 ps=10.8
 
 * bleed, 2 ua into each first stage output
 * it pulls x1 and x2 up whenever the loads are off, so the cmfb leaves either rail.
@@ -76,13 +77,15 @@ xcs2 sensen cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * error amplifier, 120 ua tail
 * the diode carries more than the loads, so its pole sits well above the cm crossover
 xme tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126 ps=147
-* 240/0.18 keeps the tail in saturation at slow and the pair at fast, where cmg sits at 1.06 v,
-* and its 43 um2 hold the output common-mode offset near 1.3 mv
-xmea cmg cms tailc tailc sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=263 ps=284
-xmeb cmr vcm tailc tailc sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=263 ps=284
+* well on vdd, so body effect lifts tailc above cmg (0.92 v at ff, 85 c, 1.62 v).
+* 360/0.18 lowers vsg again for the tail at sf, -40 c
+xmea cmg cms tailc vdd sky130_fd_pr__pfet_01v8 w=360 l=0.18 nf=24 ad=52.2 as=56.55 pd=383 ps=414
+xmeb cmr vcm tailc vdd sky130_fd_pr__pfet_01v8 w=360 l=0.18 nf=24 ad=52.2 as=56.55 pd=383 ps=414
+* end dummies of the pair row, held off by the well's vdd on their gates
+xmed tailc vdd tailc vdd sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4
 * w=9.45 balances the pair with the loads at 52 ua, so the output common mode lands on vcm
 * two fingers each, drawn abba like the loads
-xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
-xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
+xmda cmg cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
+xmdb cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=9.45 l=5 nf=2 ad=3.78 as=1.89 pd=20.5 ps=10.25
 
 .ends kasbb_ota

@@ -1,0 +1,197 @@
+Crossed corners
+===============
+
+The three signed-off corners move process, supply, temperature and the passives together, with slow at ss, 1.62 V, -40 C and high R and C, and fast at ff, 1.98 V, 85 C and low R and C. ``make crossed`` runs every channel bench once more at eight crossings of the specification's ranges, through bench/crossed.toml, which adds these corners to signoff/kasbb.toml. Both OTAs are extracted, and the bias, the multiplexer and the stage networks are schematic, as in the signed-off run. The saturation margins come from the ota_op bench on the OTA schematic, since an extracted netlist renumbers its devices. The run takes about 40 minutes on eight threads and is not part of CI.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - R and C
+   * - slow_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - fast_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - fast_hot_low
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - slow_cold_high
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - slow_fastrc
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - fast_slowrc
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - sf_cold
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs_cold
+     - fs
+     - 1.62
+     - -40
+     - typical
+
+Results
+-------
+
+The figures below come from the run after the CMFB change described in doc/failures.rst. Mismatch rows use the same seeds as the signed-off run, 30 samples for the offset and 20 for the test-pin match. The test-pin match was also run at 1.62 V at each corner, where its worst sample is 72.9 uV. The -3 dB frequency is also given at both ends of the temperature range, which the f3db_temperature row asks for.
+
+.. list-table:: Results at the crossed corners
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - slow_cold_high
+     - slow_fastrc
+     - fast_slowrc
+     - sf_cold
+     - fs_cold
+   * - -3 dB frequency (MHz)
+     - 0.738
+     - 1.296
+     - 1.207
+     - 0.789
+     - 1.229
+     - 0.776
+     - 0.991
+     - 0.992
+   * - -3 dB frequency at -40 C and 85 C (MHz)
+     - 0.788, 0.738
+     - 1.296, 1.209
+     - 1.294, 1.207
+     - 0.789, 0.738
+     - 1.316, 1.229
+     - 0.776, 0.726
+     - 0.991, 0.927
+     - 0.992, 0.926
+   * - OTA DC gain (dB)
+     - 80.1
+     - 86.2
+     - 77.8
+     - 87.3
+     - 79.9
+     - 86.5
+     - 85.7
+     - 85.6
+   * - Phase margin, differential, stage 1 and 2 (deg)
+     - 104, 95
+     - 98, 88
+     - 96, 87
+     - 109, 98
+     - 94, 85
+     - 110, 100
+     - 102, 93
+     - 102, 93
+   * - Phase margin, common mode, stage 1 and 2 (deg)
+     - 74, 71
+     - 72, 69
+     - 68, 66
+     - 79, 75
+     - 65, 62
+     - 81, 79
+     - 71, 68
+     - 74, 71
+   * - CMFB settling (us)
+     - 0.71
+     - 0.47
+     - 0.49
+     - 0.69
+     - 0.45
+     - 0.74
+     - 0.85
+     - 0.68
+   * - Two-tone IM3 (dBc)
+     - -75.9
+     - -92.4
+     - -76.0
+     - -91.0
+     - -73.8
+     - -94.8
+     - -80.3
+     - -74.2
+   * - Input noise at 27 C and 85 C (uV)
+     - 44.9, 52.7
+     - 25.2, 28.7
+     - 25.4, 29.1
+     - 44.4, 52.1
+     - 25.0, 28.4
+     - 45.9, 54.1
+     - 32.4, 37.4
+     - 32.4, 37.5
+   * - Input offset, sigma of 30 (mV)
+     - 1.12
+     - 1.14
+     - 1.13
+     - 1.14
+     - 1.14
+     - 1.12
+     - 1.15
+     - 1.14
+   * - Test-pin offset match, worst of 20 (uV)
+     - 68.0
+     - 46.8
+     - 72.0
+     - 49.9
+     - 72.9
+     - 54.9
+     - 42.5
+     - 43.8
+   * - Supply current (mA)
+     - 1.36
+     - 1.32
+     - 1.35
+     - 1.33
+     - 1.36
+     - 1.32
+     - 1.27
+     - 1.25
+   * - Model -3 dB error (%)
+     - 0.14
+     - 0.27
+     - 0.17
+     - 0.14
+     - 0.19
+     - 0.15
+     - 0.20
+     - 0.18
+   * - Least saturation margin in the OTA (mV)
+     - 77
+     - 281
+     - 79
+     - 277
+     - 77
+     - 281
+     - 53
+     - 163
+
+What failed
+-----------
+
+Every row that the specification asks at every corner holds at each crossed corner, except the -3 dB window. The channel reaches 0.738 MHz at ss with high R and C at 85 C and 1.296 MHz at ff with low R and C at -40 C, and 0.726 to 1.316 MHz where transistors and passives are crossed as well. The cause and the three ways worked through are in doc/failures.rst. The f3db_temperature row of signoff/kasbb.toml runs the signed-off corners at both ends of the temperature range in CI, and it stands in signoff/pending until an RC tuning loop exists.
+
+The first run found the CMFB error amplifier pair in triode at fast_hot_low, where the testmode row missed with 184.7 uV. The pair now sits in a well on vdd, and the first-stage loads and the CMFB diodes are low-vt. In the ota_op bench the pair keeps at least 167 mV over its saturation voltage at every crossed corner, and the error amplifier tail, at 53 mV at sf_cold, has the least. The testmode_offset_low_supply row runs that corner in CI.
+
+The noise row is specified at typical only. With high R and C the input noise reaches 52.1 to 54.1 uV at 85 C, because the resistor noise grows with R and the 10 kHz to 1 MHz band runs past the lowered corner, where the input-referred noise rises.

@@ -20,21 +20,22 @@ Three sources give the figures below. The extracted run is `signoff run signoff/
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -3 dB frequency | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.962 MHz | 0.789 MHz | 1.211 MHz | 0.960 MHz | 0.788 MHz | 1.209 MHz | 0.958 MHz | 0.787 MHz | 1.206 MHz | ac, model |
-| Model -3 dB error against the transistors | 3 % | 0.17 % | 0.13 % | 0.24 % | 0.21 % | 0.15 % | 0.28 % | | | | model |
-| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.15 mV | | | 0.87 mV | | | | | | offset |
+| -3 dB frequency | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.962 MHz | 0.789 MHz | 1.212 MHz | 0.960 MHz | 0.788 MHz | 1.209 MHz | 0.958 MHz | 0.787 MHz | 1.206 MHz | ac, model |
+| Model -3 dB error against the transistors | 3 % | 0.17 % | 0.12 % | 0.24 % | 0.20 % | 0.14 % | 0.28 % | | | | model |
+| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.22 mV | | | 1.13 mV | | | | | | offset |
 | Phase margin, stage 1 differential | 55 deg | 104 deg | 112 deg | 99 deg | 101 deg | 108 deg | 96 deg | | | | loop |
 | Phase margin, stage 2 differential | 55 deg | 95 deg | 101 deg | 89 deg | 92 deg | 98 deg | 87 deg | | | | loop |
-| Phase margin, stage 1 common mode | 55 deg | 72 deg | 76 deg | 69 deg | 70 deg | 75 deg | 68 deg | | | | loop |
-| Phase margin, stage 2 common mode | 55 deg | 68 deg | 73 deg | 66 deg | 67 deg | 71 deg | 65 deg | | | | loop |
-| OTA DC gain, CMFB closed, unloaded | 60 dB | 85.3 dB | 89.0 dB | 79.6 dB | 85.3 dB | 89.0 dB | 79.6 dB | | | | ota |
-| CMFB settling, either rail or power-up | 10 us | 0.49 us | 0.81 us | 0.45 us | 0.56 us | 0.92 us | 0.52 us | | | | cmstart |
-| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.7 dBc | -75.0 dBc | -86.7 dBc | -85.7 dBc | -75.0 dBc | -86.7 dBc | -80.5 dBc | -79.7 dBc | -80.5 dBc | im3, model |
-| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 34.1, 38.9 uV | | | 34.1, 38.9 uV | | | 33.4 uV (27 C) | | | noise, model |
-| Test-pin offset match, worst of 20 samples | 100 uV | 56 uV | | | 66 uV | | | | | | testmode |
-| Supply current | 2.5 mA | 1.35 mA | | | 1.35 mA | | | | | | supply |
+| Phase margin, stage 1 common mode | 55 deg | 74 deg | 78 deg | 70 deg | 72 deg | 76 deg | 69 deg | | | | loop |
+| Phase margin, stage 2 common mode | 55 deg | 71 deg | 75 deg | 68 deg | 70 deg | 73 deg | 67 deg | | | | loop |
+| OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.2 dB | 80.1 dB | 84.1 dB | 86.2 dB | 80.1 dB | | | | ota |
+| CMFB settling, either rail or power-up | 10 us | 0.52 us | 0.85 us | 0.44 us | 0.58 us | 0.95 us | 0.50 us | | | | cmstart |
+| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.5 dBc | -74.9 dBc | -87.0 dBc | -85.4 dBc | -74.9 dBc | -86.9 dBc | -80.3 dBc | -79.6 dBc | -80.2 dBc | im3, model |
+| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 32.1, 37.1 uV | | | 32.2, 37.2 uV | | | 31.5 uV (27 C) | | | noise, model |
+| Test-pin offset match, worst of 20 samples | 100 uV | 61 uV | | | 58 uV | | | | | | testmode |
+| Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 75 uV | | | 72 uV | | | | testmode |
+| Supply current | 2.5 mA | 1.34 mA | | | 1.34 mA | | | | | | supply |
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.1 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 0.97 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (79.6 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself, run in Icarus through d_cosim, and the row also holds at slow (62 uV) and fast (71 uV) in `signoff sim signoff/kasbb.toml testmode --corner slow` and `--corner fast`. With an ideal OTA the model would give 0.998 MHz at tt, 3.9 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 1.10 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself, run in Icarus through d_cosim. The testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 0.998 MHz at tt, 3.9 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations.
 
 The test controller is judged apart from the analog corners, in the extracted run:
 
@@ -48,13 +49,13 @@ The test controller is judged apart from the analog corners, in the extracted ru
 
 Four planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
 
-`make sweep` runs the model bench over the whole box of process, supply and temperature and the im3 bench against the tone level at slow. It is not part of CI, and its results, with the commands that made them, are in doc/sweep.rst. The untuned -3 dB frequency leaves the 0.75 to 1.25 MHz window at ff and -40 C (1.296 MHz) and at ss and 85 C (0.738 MHz), and IM3 reaches -60 dBc at slow between 0.9 and 1.0 Vppd a tone.
+`make sweep` runs the model bench over the whole box of process, supply and temperature and the im3 bench against the tone level at slow. `make crossed` runs every channel bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. The untuned -3 dB frequency leaves the 0.75 to 1.25 MHz window at the signed-off corners taken to the other end of the temperature range, 1.296 MHz at fast and -40 C and 0.738 MHz at slow and 85 C. The f3db_temperature row checks this in CI and stands in signoff/pending, because the kit's R and C spread alone fills the window and only an RC tuning loop can hold it (doc/failures.rst). IM3 reaches -60 dBc at slow between 0.9 and 1.0 Vppd a tone.
 
 ## Layout
 
 ![kasbb_ota](doc/kasbb_ota_layout.png)
 
-layout/kasbb_ota.py draws kasbb_ota on the kit's layers with klayout.db, and `make gds` writes build/gds/kasbb_ota.gds. The cell is 101.6 um by 211.9 um (21,532 um2 in the lvs check). From the bottom, the rows are the output nfets (xm6/xm7, common centroid ABBAABBA), the first-stage loads (xm3/xm4, ABBA), the CMFB diodes (xmda/xmdb, ABBA), the two cascodes in the wells of their own sources, the input pair (xm1/xm2 as (ABBA) x 8 two-finger units, one dummy at each end, in its own n-well on the tail), the CMFB pair (xmea/xmeb, (ABBA) x 6 with dummies, in its own well) and one mirror-symmetric row of every pfet on ib. Above them lie the poly resistors, with the sense resistors folded into nine strips each, and the MIM capacitors, the Miller pairs at the sides and the sense leads at the centre. Each row sits in its own tap ring and brings its nets out on met2 rails, and met3 trunks, mirrored about the centre line, join the rows. `make picture` renders doc/kasbb_ota_layout.png from the GDS.
+layout/kasbb_ota.py draws kasbb_ota on the kit's layers with klayout.db, and `make gds` writes build/gds/kasbb_ota.gds. The cell is 101.6 um by 217.6 um (22,111 um2 in the lvs check). From the bottom, the rows are the output nfets (xm6/xm7, common centroid ABBAABBA), the first-stage loads (xm3/xm4, ABBA, low-vt), the CMFB diodes (xmda/xmdb, ABBA, low-vt), the two cascodes in the wells of their own sources, the input pair (xm1/xm2 as (ABBA) x 8 two-finger units, one dummy at each end, in its own n-well on the tail), the CMFB pair (xmea/xmeb, (ABBA) x 6 with dummies, in its own well on vdd) and one mirror-symmetric row of every pfet on ib. Above them lie the poly resistors, with the sense resistors folded into nine strips each, and the MIM capacitors, the Miller pairs at the sides and the sense leads at the centre. Each row sits in its own tap ring and brings its nets out on met2 rails, and met3 trunks, mirrored about the centre line, join the rows. `make picture` renders doc/kasbb_ota_layout.png from the GDS.
 
 signoff/kasbb_ota.toml checks the drawn OTA alone: Magic and KLayout DRC, LVS by Magic and netgen, and the gain row on its extracted netlist. The planted fault pair_well_on_vdd straps the input pair's well ring to vdd in the drawing and is caught by lvs.
 
@@ -65,11 +66,11 @@ make run     # every bench at tt, the model and the logic bench, then the table 
 make test    # pytest, the GDS, signoff run on both configurations, then the open items
 ```
 
-`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/testctl_cosim (bench/testctl_cosim.sv around rtl/kasbb_testctl.sv), which the testmode bench loads through d_cosim, and `make run` and `make signoff` build it first. `make logic` and `make flow` run the controller's bench and its OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves. .ci/run installs Icarus where it is missing and the Python packages of requirements.txt, and calls `make test`.
+`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/testctl_cosim (bench/testctl_cosim.sv around rtl/kasbb_testctl.sv), which the testmode bench loads through d_cosim, and `make run` and `make signoff` build it first. `make logic` and `make flow` run the controller's bench and its OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves, and `make crossed` runs the crossed corners into build/crossed/. .ci/run installs Icarus where it is missing and the Python packages of requirements.txt, and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the two rows that signoff/kasbb.toml adds at crossed conditions, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. signoff/kasbb.toml ends in SIGNOFF OPEN for now, with the f3db_temperature row on that list.
 
 ## Ports of kasbb_channel
 
