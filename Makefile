@@ -4,15 +4,22 @@ CONFIG = signoff/kasbb.toml
 BENCHES = ac ota loop cmstart im3 noise offset testmode supply model logic
 CROSSED = slow_hot,fast_cold,fast_hot_low,slow_cold_high,slow_fastrc,fast_slowrc,sf_cold,fs_cold
 JOBS ?= 8
+VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 .PHONY: run op gds cosim picture plots test pytest signoff logic flow sweep crossed
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
 
+# Verilator, because an Icarus model cannot start again in the analyses that follow a
+# calibration and ngspice then reports mismatched ports. vlnggen names the library after
+# its first source, which it expects to end in .v.
 cosim:
-	@mkdir -p build
-	iverilog -g2012 -o build/testctl_cosim bench/testctl_cosim.sv rtl/kasbb_testctl.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cp bench/kasbb_cosim.sv build/cosim/kasbb_cosim.v
+	cd build/cosim && ngspice -b -- $(VLNGGEN) kasbb_cosim.v ../../rtl/kasbb_testctl.sv ../../rtl/kasbb_rctune.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim/kasbb_cosim.so || { cat build/cosim/vlnggen.log; exit 1; }
 
 picture: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/kasbb_ota.gds doc/kasbb_ota_layout.png

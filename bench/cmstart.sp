@@ -1,6 +1,6 @@
-kasbb common-mode start-up from either rail and from power-up
+kasbb common-mode start-up from either rail and from power-up, and recovery from a bank code step
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
 .csparam supply = {vdd}
 
 vsigp sigp scm 0
@@ -9,14 +9,15 @@ vshort short_drv 0 0
 vobs1 obs1_drv 0 0
 vobs2 obs2_drv 0 0
 
-* one stage starts at a rail and the other at 0.3 vdd, or both start at 0 v
+* one stage starts at a rail and the other at 0.3 vdd, or both start at 0 v,
+* or both start settled and the bank code steps from mid-scale to either end
 .param start1=0 start2=0
 .ic v(xdut.s1p)={start1*vdd} v(xdut.s1n)={start1*vdd} v(outp)={start2*vdd} v(outn)={start2*vdd}
 
 .control
 let settle_worst = 0
 let vcm_startup_us = 0
-foreach case 1 2 3 4 5
+foreach case 1 2 3 4 5 6 7
   if $case = 1
     alterparam start1 = 1
     alterparam start2 = 0.3
@@ -37,13 +38,31 @@ foreach case 1 2 3 4 5
     alterparam start1 = 0
     alterparam start2 = 0
   end
+  if $case > 5
+    alterparam start1 = 0.3
+    alterparam start2 = 0.3
+  end
   reset
 
   let origin = 0
   let stop = 20u
   if $case < 5
     tran 5n $&stop
-  else
+  end
+  if $case > 5
+    * all six gates step together, case 6 to code 0 and case 7 to code 63
+    * units that close in case 7 rest near ground, so their charge kicks the switched nodes
+    let origin = 2u
+    let stop = 12u
+    let edge_end = origin + 1n
+    let level_end = supply*($case eq 7)
+    foreach bit 0 1 2 3 4 5
+      let level_mid = supply*($bit eq 5)
+      alter @vcode{$bit}[pwl] = [ 0 $&level_mid $&origin $&level_mid $&edge_end $&level_end ]
+    end
+    tran 5n $&stop
+  end
+  if $case = 5
     * supply, reference and source common mode ramp up from 0 v, every node starting at 0 v
     let origin = 5u
     let stop = 25u
@@ -67,12 +86,12 @@ foreach case 1 2 3 4 5
 
   * vcm keeps rising with its divider for microseconds after power-up, so that case
   * compares each stage with v(vcm) at the same instant and counts from the end of the ramp
-  if $case < 5
-    let err1 = abs(cm1 - cm1_end)
-    let err2 = abs(cm2 - cm2_end)
-  else
+  if $case = 5
     let err1 = abs(cm1 - v(vcm))
     let err2 = abs(cm2 - v(vcm))
+  else
+    let err1 = abs(cm1 - cm1_end)
+    let err2 = abs(cm2 - cm2_end)
   end
   let err = (err1 + err2 + abs(err1 - err2))/2
   let err_after = err*(time ge origin)
@@ -83,6 +102,10 @@ foreach case 1 2 3 4 5
     meas tran start_err find err at=$&origin
   end
   echo "case $case starts $&start_err v away"
+  if $case > 5
+    let peak_err = vecmax(err_after)
+    echo "case $case steps the code and peaks $&peak_err v away"
+  end
 
   let window_us = (stop - origin)*1e6
   if stuck > 0.025 | err_last > 0.01

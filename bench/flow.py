@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "kasbb_testctl"
+DESIGN = "kasbb_control"
 SDC = ROOT / "flow" / "constraint.sdc"
 
 # liberty and extraction rules, slow with max RC and fast with min RC

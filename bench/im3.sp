@@ -1,6 +1,8 @@
-kasbb two-tone intermodulation
+kasbb two-tone intermodulation at the tuned code
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
+.include bench/calibration.spice
+.options klu
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
 
 * 62.5 mv differential a tone at the input, 0.5 vppd a tone at the output
 * tone_scale raises both tones together for the swing sweep of make sweep
@@ -14,8 +16,15 @@ vobs1 obs1_drv 0 0
 vobs2 obs2_drv 0 0
 
 .control
-tran 20n 110u 0 20n
-linearize v(outp) v(outn)
-wrdata im3.txt v(outp,outn)
+source bench/calibrate.ctl
+
+if $calibrated = 1
+  source bench/hold_code.ctl
+  echo "code = $code"
+
+  tran 20n 110u 0 20n
+  linearize v(outp) v(outn)
+  wrdata im3.txt v(outp,outn)
+end
 .endc
 .end

@@ -9,12 +9,12 @@ from pathlib import Path
 from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "kasbb_testctl.sv"
+RTL = ROOT / "rtl"
 LOGIC = ROOT / "tests" / "logic"
-BENCH_MODULE = "testctl_bench"
-RESET_BENCH = LOGIC / "testctl_reset_tb.sv"
-TOP = "kasbb_testctl"
-RESET_TOP = "testctl_reset_tb"
+# cocotb bench module of each toplevel
+BENCHES = {"kasbb_testctl": "testctl_bench", "kasbb_rctune": "rctune_bench"}
+RESET_BENCH = LOGIC / "kasbb_reset_tb.sv"
+RESET_TOP = "kasbb_reset_tb"
 SEED = 1
 
 CHECK_SUMMARY = re.compile(r"(\d+) of (\d+) checks failed")
@@ -124,13 +124,15 @@ def reset_counts(text):
 
 # runs
 
-def run_cocotb(folder):
+def run_cocotb(folder, top):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is not installed: {error}")
 
-    build = folder / "cocotb"
+    module = BENCHES[top]
+    source = RTL / f"{top}.sv"
+    build = folder / f"cocotb_{top}"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     results = build / "results.xml"
@@ -140,17 +142,17 @@ def run_cocotb(folder):
     sys.path.insert(0, str(LOGIC))
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, always=True,
+        runner.build(sources=[source], hdl_toplevel=top, build_dir=build, always=True,
                      log_file=build / "build.log")
-        runner.test(test_module=BENCH_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=build,
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
                     results_xml=str(results), seed=SEED, log_file=log)
     except SystemExit as error:
-        raise BenchError(f"cocotb simulation exited with code {error.code}, see {log}")
+        raise BenchError(f"cocotb simulation of {top} exited with code {error.code}, see {log}")
     except RuntimeError as error:
-        raise BenchError(f"cocotb build or run failed ({error}), see {build}")
+        raise BenchError(f"cocotb build or run of {top} failed ({error}), see {build}")
 
-    source = (LOGIC / f"{BENCH_MODULE}.py").read_text()
-    return cocotb_failures(results, bench_tests(source))
+    tests = bench_tests((LOGIC / f"{module}.py").read_text())
+    return cocotb_failures(results, tests)
 
 
 def run_reset(folder):
@@ -161,7 +163,8 @@ def run_reset(folder):
     log = build / "reset.log"
 
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(program), "-s", RESET_TOP, str(RESET_BENCH), str(RTL)],
+        ["iverilog", "-g2012", "-o", str(program), "-s", RESET_TOP, str(RESET_BENCH)]
+        + [str(RTL / f"{top}.sv") for top in BENCHES],
         capture_output=True, text=True,
     )
     (build / "build.log").write_text(compiled.stdout + compiled.stderr)
@@ -182,14 +185,15 @@ def main():
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on PATH")
         folder.mkdir(parents=True, exist_ok=True)
-        cocotb_failed = run_cocotb(folder)
-        reset_failed, unknown = run_reset(folder)
+        failed = {f"cocotb bench of {top}": run_cocotb(folder, top) for top in BENCHES}
+        failed["reset test"], unknown = run_reset(folder)
     except BenchError as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
 
-    print(f"cocotb bench: {cocotb_failed} failed checks, reset test: {reset_failed} failed checks")
-    print(f"failures = {cocotb_failed + reset_failed}")
+    for name, count in failed.items():
+        print(f"{name}: {count} failed checks")
+    print(f"failures = {sum(failed.values())}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

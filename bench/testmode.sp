@@ -1,6 +1,6 @@
 kasbb test mode offset
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
 
 vsigp sigp scm dc 0
 vsign sign scm dc 0
@@ -45,14 +45,22 @@ vsclk sclk 0 pwl(0 0
 + 20.0u 0 20.001u {vdd} 20.1u {vdd} 20.101u 0
 + 20.2u 0 20.201u {vdd} 20.3u {vdd} 20.301u 0)
 
-* test controller, built by make cosim
+* tuner idle, its clock and start low
+vclk clk 0 0
+vstart start 0 0
+vcmp cmp 0 0
+
+* both controllers, built by make cosim
 * one threshold at vdd/2, because an adc_bridge output between in_low and in_high is
 * unknown and Icarus takes 0 to x and x to 1 as two rising sclk edges
-abridge_in [rst_n sclk csn sdi] [d_rst_n d_sclk d_csn d_sdi] to_logic
+abridge_in [rst_n sclk csn sdi clk start cmp] [d_rst_n d_sclk d_csn d_sdi d_clk d_start d_cmp] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 * nodes in the order of the wrapper's vectors, most significant bit first
-actl [d_rst_n d_sclk d_csn d_sdi] [d_sdo d_mode_q2 d_mode_q1 d_mode_q0 d_short d_obs2 d_obs1] null testctl
-.model testctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/testctl_cosim"]
+actl [d_rst_n d_sclk d_csn d_sdi d_clk d_start d_cmp]
++ [d_sdo d_mode_q2 d_mode_q1 d_mode_q0 d_short d_obs2 d_obs1
++ d_en d_charge d_latch d_trial5 d_trial4 d_trial3 d_trial2 d_trial1 d_trial0
++ d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_range] null controllers
+.model controllers d_cosim simulation="$ROOT/build/cosim/kasbb_cosim.so"
 abridge_out [d_short d_obs1 d_obs2] [short_drv obs1_drv obs2_drv] to_level
 .model to_level dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .csparam half = {vdd/2}

@@ -1,15 +1,15 @@
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = kasbb_testctl
+export DESIGN_NAME = kasbb_control
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/kasbb_testctl.sv
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,kasbb_control.sv kasbb_testctl.sv kasbb_rctune.sv)
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Give ABC its period in ps. The stock flow copies the SDC's number, which is in ns here.
-export ABC_CLOCK_PERIOD_IN_PS = 100000
+# Give ABC the period of the faster clock, clk, in ps. The stock flow copies the SDC's number, which is in ns here.
+export ABC_CLOCK_PERIOD_IN_PS = 62500
 
 # repair corners
 export CORNERS = slow fast

@@ -23,6 +23,8 @@ FATAL = ("simulation interrupted", "no simulations run", "doanalyses", "singular
 SWING_SPAN = 0.5
 RC_TEST_VOLTS = 0.05
 RC_TEST_HZ = 1e6
+BANK_MODEL = "kasbb_bank"
+BANK_GATES = 6
 
 # each stage's half circuit, by the instance names of both halves
 ROLES = {
@@ -89,6 +91,8 @@ def subcircuit_elements(path, name):
                 elements[fields[0]] = ("resistor", model, parameters)
             elif "cap_mim" in model and len(plain) == 4:
                 elements[fields[0]] = ("capacitor", model, parameters)
+            elif model == BANK_MODEL and len(plain) == 4 + BANK_GATES + 1:
+                elements[fields[0]] = ("bank", model, parameters)
             else:
                 raise ModelError(f"{path} line {number}: unexpected element {fields[0]} ({model})")
         elif kind == "c" and len(fields) == 4:
@@ -98,9 +102,18 @@ def subcircuit_elements(path, name):
     raise ModelError(f"{path}: subcircuit {name} not found or not closed by .ends")
 
 
+def gate_sources(code):
+    # bank gates at the tuned code, c0 the least significant bit
+    if not 0 <= code < 2 ** BANK_GATES or code != int(code):
+        raise ModelError(f"bank code {code} is not an integer from 0 to {2 ** BANK_GATES - 1}")
+    return [f"vgate{bit} gate{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(BANK_GATES)]
+
+
 def rc_elements(stage, elements):
-    # every element alone between sources: a resistor from its dc current, a capacitor from its admittance
+    # every element alone between sources: a resistor from its dc current, a capacitor or a
+    # bank from its admittance, the bank with its gates at the tuned code
     lines, dc_measures, ac_measures = [], [], []
+    gates = " ".join(f"gate{bit}" for bit in range(BANK_GATES))
     for name, (kind, model, parameters) in elements.items():
         node = f"{stage}_{name}"
         if kind == "resistor":
@@ -110,7 +123,12 @@ def rc_elements(stage, elements):
             dc_measures += [f"let r_{node} = {RC_TEST_VOLTS}/i(vreturn_{node})",
                             f'echo "{stage}.{name} = $&r_{node}"']
         else:
-            value = f"{model} {parameters}" if kind == "capacitor" else parameters
+            if kind == "bank":
+                value = f"{gates} 0 {model} {parameters}"
+            elif kind == "capacitor":
+                value = f"{model} {parameters}"
+            else:
+                value = parameters
             lines += [f"v{node} {node}_a bias dc 0 ac 1",
                       f"{name}_{stage} {node}_a {node}_b {value}",
                       f"vreturn_{node} {node}_b bias dc 0"]
@@ -119,10 +137,10 @@ def rc_elements(stage, elements):
     return lines, dc_measures, ac_measures
 
 
-def write_rc_deck(directory, header, netlist):
+def write_rc_deck(directory, header, netlist, code):
     deck = ["kasbb model: stage network elements", f".include {header}", f".include {netlist}"]
     deck += [f".include {path}" for path in STAGES.values()]
-    deck += ["vbias bias 0 {0.3*vdd}"]
+    deck += ["vbias bias 0 {0.3*vdd}"] + gate_sources(code)
     dc_measures, ac_measures = [], []
     for stage, path in STAGES.items():
         elements = subcircuit_elements(path, f"kasbb_{stage}_rc")
@@ -141,6 +159,21 @@ def write_rc_deck(directory, header, netlist):
     return path
 
 
+def expanded(lines):
+    # the project's includes are read in here, because ngspice leaves $ROOT in them as it is
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
+            path = ROOT / fields[1]
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise ModelError(f"cannot read {path}: {error.strerror}")
+            yield from expanded(text.replace("$ROOT", str(ROOT)).splitlines())
+        else:
+            yield line
+
+
 def write_deck(directory, name, header, netlist):
     source = DECKS / f"{name}.sp"
     try:
@@ -149,7 +182,7 @@ def write_deck(directory, name, header, netlist):
         raise ModelError(f"cannot read {source}: {error.strerror}")
     includes = [f".include {header}", f".include {netlist}"]
     path = directory / f"{name}.sp"
-    path.write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
+    path.write_text("\n".join(lines[:1] + includes + list(expanded(lines[1:]))) + "\n")
     return path
 
 
@@ -232,13 +265,17 @@ def main():
     transfer_file = directory / "dc_transfer.txt"
     transfer_file.unlink(missing_ok=True)
 
-    # block runs at this corner
+    # the transistors at this corner, calibrated first, so the channel runs at its tuned code
+    channel_figures = run(write_deck(directory, "channel", header, netlist))
+    code, transistor_f3db = require(channel_figures, ["code", "f3db_hz"], "channel.sp")
+
+    # block runs at this corner, the banks at the same code
     ota_figures = run(write_deck(directory, "ota", header, netlist))
     run(write_deck(directory, "ota_transfer", header, netlist))
     ota = ota_from(ota_figures, read_transfer(transfer_file))
     mux_figures = run(write_deck(directory, "mux", header, netlist))
     (switch,) = require(mux_figures, ["switch_ohm"], "mux.sp")
-    rc_figures = run(write_rc_deck(directory, header, netlist))
+    rc_figures = run(write_rc_deck(directory, header, netlist, code))
     for stage in STAGES:
         for names in ROLES.values():
             require(rc_figures, [f"{stage}.{name}" for name in names], "rc.sp")
@@ -251,10 +288,6 @@ def main():
     ideal = Channel(stage_from(rc_figures, "stage1", ideal_ota(), series=source + switch),
                     stage_from(rc_figures, "stage2", ideal_ota()))
 
-    # the transistors at the same corner
-    channel_figures = run(write_deck(directory, "channel", header, netlist))
-    (transistor_f3db,) = require(channel_figures, ["f3db_hz"], "channel.sp")
-
     error = 100 * (model_f3db - transistor_f3db) / transistor_f3db
     print(f"ota_gain_db = {20 * math.log10(ota.gain_dc):.2f}")
     print(f"ota_pole1_hz = {ota.pole1_hz:.4g}")
@@ -265,9 +298,14 @@ def main():
     print(f"ota_noise_corner_khz = {ota.noise_corner_hz / 1e3:.3f}")
     print(f"ota_offset_uv = {ota.offset * 1e6:.3g}")
     print(f"switch_ohm = {switch:.2f}")
+    print(f"code = {int(code)}")
+    for stage in STAGES:
+        for name in ("xc1a", "xc2a"):
+            print(f"{stage}_{name}_pf = {rc_figures[f'{stage}.{name}'] * 1e12:.4f}")
     print(f"transistor_f3db_mhz = {transistor_f3db / 1e6:.5f}")
     print(f"f3db_mhz = {model_f3db / 1e6:.5f}")
     print(f"f3db_ideal_ota_mhz = {ideal.f3db() / 1e6:.5f}")
+    print(f"ota_share_pct = {100 * (1 - transistor_f3db / ideal.f3db()):.3f}")
     print(f"f3db_error_pct = {abs(error):.3f}")
     print(f"vn_in_uv = {channel.input_noise(temperature) * 1e6:.3f}")
     print(f"im3_dbc = {channel.im3():.2f}")

@@ -1,9 +1,9 @@
-.subckt kasbb_channel inp inn outp outn testp testn vcm ibias short obs1 obs2 vdd vss
+.subckt kasbb_channel inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd vss
 
 xbias ibias ib1 ib2 vcm vdd vss kasbb_bias
 xmux inp inn xinp xinn s1p s1n outp outn testp testn short obs1 obs2 vdd vss kasbb_testmux
-xs1 xinp xinn s1p s1n vcm ib1 vdd vss kasbb_stage1
-xs2 s1p s1n outp outn vcm ib2 vdd vss kasbb_stage2
+xs1 xinp xinn s1p s1n vcm ib1 c0 c1 c2 c3 c4 c5 vdd vss kasbb_stage1
+xs2 s1p s1n outp outn vcm ib2 c0 c1 c2 c3 c4 c5 vdd vss kasbb_stage2
 xroutes xinp xinn s1p s1n ib1 ib2 vcm vss kasbb_routes
 
 .ends kasbb_channel

@@ -1,10 +1,10 @@
-.subckt kasbb_stage1 inp inn outp outn vcm ib vdd vss
-xrc inp inn sb sa outp outn vss kasbb_stage1_rc
+.subckt kasbb_stage1 inp inn outp outn vcm ib c0 c1 c2 c3 c4 c5 vdd vss
+xrc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss kasbb_stage1_rc
 xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
 .ends kasbb_stage1
 
 * the loop testbench opens the loop between this network and the ota
-.subckt kasbb_stage1_rc inp inn sb sa outp outn vss
+.subckt kasbb_stage1_rc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss
 
 * r1 2.92 k, the 50 ohm source and the 34 ohm series switch make up 3.0 k
 xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=11.45
@@ -18,22 +18,26 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=9.21
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=9.21
 
-* c1 floating, 35.9 pf as two halves with opposite bottom plates
-* c1 and c2 sit 4.0 % under the ideal table, which the ota bandwidth takes back,
-* sized for 0.960 mhz at tt with the ota extracted
-xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=94.62 l=94.62
-xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=94.62 l=94.62
+* banks of 64 + code units, 0.711 to 1.411 of nominal, nominal at code 26
+* nominal sits 4.0 % under the ideal values for 1.000 mhz, which the ota bandwidth takes back
+* switch ron c at slow is a tenth of 1/(2 pi gbw), gbw up to 81 mhz
 
-* c2 12.3 pf, bottom plate on the output
-xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=78.25 l=78.25
-xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=78.25 l=78.25
+* c1 floating, 34.5 pf nominal as two halves, each half switched at the other's plate
+* unit 191.7 ff, switch 2.5 um
+xc1a xa xb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.64 cap_l=9.64 switch_w=2.5
+xc1b xb xa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.64 cap_l=9.64 switch_w=2.5
 
-* wire and bottom plate loads, metal3 at 12 af/um2
-cwxa xa vss 140f
-cwxb xb vss 140f
-cwsa sa vss 15f
-cwsb sb vss 15f
-cwoa outn vss 110f
-cwob outp vss 110f
+* c2 11.8 pf nominal, plate on the output, switched at the ota input
+* unit 131.1 ff, switch 1.7 um
+xc2a outn sa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=7.95 cap_l=7.94 switch_w=1.7
+xc2b outp sb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=7.95 cap_l=7.94 switch_w=1.7
+
+* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 127 units
+cwxa xa vss 210f
+cwxb xb vss 210f
+cwsa sa vss 25f
+cwsb sb vss 25f
+cwoa outn vss 160f
+cwob outp vss 160f
 
 .ends kasbb_stage1_rc

@@ -1,10 +1,10 @@
-.subckt kasbb_stage2 inp inn outp outn vcm ib vdd vss
-xrc inp inn sb sa outp outn vss kasbb_stage2_rc
+.subckt kasbb_stage2 inp inn outp outn vcm ib c0 c1 c2 c3 c4 c5 vdd vss
+xrc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss kasbb_stage2_rc
 xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
 .ends kasbb_stage2
 
 * the loop testbench opens the loop between this network and the ota
-.subckt kasbb_stage2_rc inp inn sb sa outp outn vss
+.subckt kasbb_stage2_rc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss
 
 * r1 12 k, unity gain
 xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=50.9
@@ -18,22 +18,26 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
-* c1 floating, 34.7 pf as two halves with opposite bottom plates
-* c1 and c2 sit 4.0 % under the ideal table, which the ota bandwidth takes back,
-* sized for 0.960 mhz at tt with the ota extracted
-xc1a xa xb sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
-xc1b xb xa sky130_fd_pr__cap_mim_m3_1 w=92.95 l=92.95
+* banks of 64 + code units, 0.711 to 1.411 of nominal, nominal at code 26
+* nominal sits 4.0 % under the ideal values for 1.000 mhz, which the ota bandwidth takes back
+* switch ron c at slow is a tenth of 1/(2 pi gbw), gbw up to 81 mhz
 
-* c2 5.1 pf, bottom plate on the output
-xc2a sa outn sky130_fd_pr__cap_mim_m3_1 w=50.25 l=50.25
-xc2b sb outp sky130_fd_pr__cap_mim_m3_1 w=50.25 l=50.25
+* c1 floating, 33.3 pf nominal as two halves, each half switched at the other's plate
+* unit 184.9 ff, switch 2.4 um
+xc1a xa xb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.47 cap_l=9.46 switch_w=2.4
+xc1b xb xa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.47 cap_l=9.46 switch_w=2.4
 
-* wire and bottom plate loads, metal3 at 12 af/um2
-cwxa xa vss 140f
-cwxb xb vss 140f
-cwsa sa vss 15f
-cwsb sb vss 15f
-cwoa outn vss 60f
-cwob outp vss 60f
+* c2 4.88 pf nominal, plate on the output, switched at the ota input
+* unit 54.2 ff, switch 0.7 um
+xc2a outn sa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=5.06 cap_l=5.05 switch_w=0.7
+xc2b outp sb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=5.06 cap_l=5.05 switch_w=0.7
+
+* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 127 units
+cwxa xa vss 210f
+cwxb xb vss 210f
+cwsa sa vss 25f
+cwsb sb vss 25f
+cwoa outn vss 90f
+cwob outp vss 90f
 
 .ends kasbb_stage2_rc

@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,28 @@ def route_json(**values):
                "detailedroute__antenna__violating__nets": 0}
     metrics.update(values)
     return json.dumps(metrics)
+
+
+# design and constraints
+
+def test_flow_runs_the_control_top():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert re.search(rf"^export DESIGN_NAME = {flow.DESIGN}$", config, re.MULTILINE)
+    files = re.search(r"^export VERILOG_FILES = .*$", config, re.MULTILINE)[0]
+    for module in (flow.DESIGN, "kasbb_testctl", "kasbb_rctune"):
+        assert f"{module}.sv" in files
+    top = (ROOT / "rtl" / f"{flow.DESIGN}.sv").read_text()
+    assert f"module {flow.DESIGN} (" in top
+    assert "kasbb_testctl controller" in top and "kasbb_rctune tuner" in top
+
+
+def test_constraints_time_both_clocks_apart():
+    sdc = flow.SDC.read_text()
+    assert re.search(r"^create_clock -name sclk -period 100\.0 \[get_ports sclk\]$", sdc, re.MULTILINE)
+    assert re.search(r"^create_clock -name clk -period 62\.5 \[get_ports clk\]$", sdc, re.MULTILINE)
+    assert re.search(r"^set_clock_groups -asynchronous -group sclk -group clk$", sdc, re.MULTILINE)
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert re.search(r"^export ABC_CLOCK_PERIOD_IN_PS = 62500$", config, re.MULTILINE)
 
 
 # timing report

@@ -43,7 +43,7 @@ def reset_output(checks, failed, unknown, reported=None):
     lines = [f"reset test: case {index} at {100 * index} ns: expected 0000000, got 0000xx0"
              for index in range(failed if reported is None else reported)]
     lines.append(f"reset test: {checks} checks, {failed} failed, {unknown} unknown outputs")
-    lines.append("testctl_reset_tb.sv:244: $finish called at 34400000 (1ps)")
+    lines.append("kasbb_reset_tb.sv:385: $finish called at 249103750 (1ps)")
     return "\n".join(lines) + "\n"
 
 
@@ -61,10 +61,23 @@ def test_bench_tests_known():
     assert logic.bench_tests(source) == ["alpha", "beta"]
 
 
-def test_bench_tests_of_the_bench():
-    source = (ROOT / "tests" / "logic" / "testctl_bench.py").read_text()
-    names = logic.bench_tests(source)
-    assert "malformed" in names and "four_edges" in names and "random_frames" in names
+@pytest.mark.parametrize("module, expected", [
+    ("testctl_bench", {"malformed", "four_edges", "random_frames"}),
+    ("rctune_bench", {"sweep", "reset_in_calibration", "restart", "start_held"}),
+])
+def test_bench_tests_of_the_benches(module, expected):
+    source = (ROOT / "tests" / "logic" / f"{module}.py").read_text()
+    assert expected <= set(logic.bench_tests(source))
+
+
+def test_every_toplevel_has_its_bench_and_the_reset_test():
+    reset = logic.RESET_BENCH.read_text()
+    assert f"module {logic.RESET_TOP};" in reset
+    assert len(logic.BENCHES) == 2
+    for top, module in logic.BENCHES.items():
+        assert f"module {top} " in (logic.RTL / f"{top}.sv").read_text()
+        assert (logic.LOGIC / f"{module}.py").is_file()
+        assert f"\n  {top} " in reset
 
 
 @pytest.mark.parametrize("source", ["import cocotb\n", "async def broken(:\n"])
@@ -156,6 +169,17 @@ def test_reset_failures_without_unknown():
     assert logic.reset_counts(reset_output(40, 3, 0)) == (3, 0)
 
 
+def test_reset_every_kind_of_failure_line():
+    text = (
+        "reset test: tuner reset 28 periods into a calibration, at once at 9000 ns: "
+        "expected 000100000100000000000000, got 0x0100000100000000000000\n"
+        "reset test: output change at 120 ns: expected known, got 0000000000000000000000x0\n"
+        "reset test: idle, sclk stopped readback at 4000 ns: expected 00000000, got 10000000\n"
+        "reset test: 867 checks, 3 failed, 2 unknown outputs\n"
+    )
+    assert logic.reset_counts(text) == (3, 2)
+
+
 @pytest.mark.parametrize("text", [
     "",
     "reset test: case 1 at 100 ns: expected 0000000, got 0000000\n",
@@ -187,4 +211,4 @@ def test_missing_simulator_fails(tmp_path):
 def test_missing_cocotb_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
     with pytest.raises(BenchError, match="cocotb is not installed"):
-        logic.run_cocotb(tmp_path)
+        logic.run_cocotb(tmp_path, "kasbb_rctune")

@@ -238,8 +238,43 @@ def test_stage_network_is_read_by_instance_name():
     elements = bench.subcircuit_elements(ROOT / "spice" / "kasbb_stage2.spice", "kasbb_stage2_rc")
     assert elements["xr1a"] == ("resistor", "sky130_fd_pr__res_high_po", "w=1.41 l=50.9")
     assert elements["xr3b"] == ("resistor", "sky130_fd_pr__res_high_po", "w=1.41 l=24.85")
-    assert elements["xc2a"][0] == "capacitor"
-    assert elements["cwsa"] == ("wire", None, "15f")
+    assert elements["xc2a"][0] == "bank"
+    assert elements["cwsa"][0] == "wire"
+
+
+def test_bank_is_read_with_its_parameters():
+    elements = bench.subcircuit_elements(ROOT / "spice" / "kasbb_stage1.spice", "kasbb_stage1_rc")
+    kind, model, parameters = elements["xc1b"]
+    assert (kind, model) == ("bank", "kasbb_bank")
+    assert "cap_w=" in parameters and "switch_w=" in parameters
+
+
+def test_bank_with_a_missing_gate_fails():
+    with pytest.raises(ModelError, match="line 7: unexpected element xc1a"):
+        bench.subcircuit_elements(CASES / "bank_garbled.spice", "kasbb_stage1_rc")
+
+
+def test_bank_gates_follow_the_code():
+    # 37 is 100101, so c0, c2 and c5 are on and the others off
+    levels = [line.split()[-1] for line in bench.gate_sources(37)]
+    assert levels == ["{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    levels = [line.split()[-1] for line in bench.gate_sources(26)]
+    assert levels == ["{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}", "{1*vdd}", "{0*vdd}"]
+
+
+@pytest.mark.parametrize("code", [-1, 64, 26.5])
+def test_bank_code_out_of_range_fails(code):
+    with pytest.raises(ModelError, match="not an integer from 0 to 63"):
+        bench.gate_sources(code)
+
+
+def test_bank_is_measured_between_its_terminals():
+    elements = {"xc2a": ("bank", "kasbb_bank", "cap_w=7.95 cap_l=7.94")}
+    lines, dc_measures, ac_measures = bench.rc_elements("stage1", elements)
+    assert lines[1] == ("xc2a_stage1 stage1_xc2a_a stage1_xc2a_b gate0 gate1 gate2 gate3 gate4 gate5 0 "
+                        "kasbb_bank cap_w=7.95 cap_l=7.94")
+    assert dc_measures == []
+    assert "imag(i(vreturn_stage1_xc2a))" in ac_measures[0]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -297,3 +332,15 @@ def test_bench_with_garbled_temperature_fails(tmp_path):
     result = run_bench(signoff_environment(tmp_path, header, header, temperature="warm"))
     assert result.returncode != 0
     assert "SIGNOFF_TEMP is 'warm'" in result.stderr
+
+
+def test_project_includes_are_read_in_with_the_root():
+    lines = list(bench.expanded(["title", ".include bench/calibration.spice", "r1 a 0 1k"]))
+    assert lines[0] == "title" and lines[-1] == "r1 a 0 1k"
+    assert any(f'sim_args=["{ROOT}/build/kasbb_cosim"]' in line for line in lines)
+    assert not any("$ROOT" in line for line in lines)
+
+
+def test_missing_include_fails():
+    with pytest.raises(ModelError, match="cannot read .*nothing_here.spice"):
+        list(bench.expanded([".include bench/nothing_here.spice"]))

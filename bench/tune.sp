@@ -1,0 +1,14 @@
+kasbb rc tuning loop
+.include bench/calibration.spice
+
+.control
+source bench/calibrate.ctl
+
+if $calibrated = 1
+  echo "code = $code"
+  echo "code_margin_lsb = $code_margin"
+  echo "time_us = $elapsed_us"
+  echo "idle_ua = $idle_ua"
+end
+.endc
+.end
