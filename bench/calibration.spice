@@ -2,10 +2,11 @@
 vtune vdd_tune 0 {vdd}
 xtune charge latch en trial0 trial1 trial2 trial3 trial4 trial5 cmp vdd_tune 0 kasbb_tune
 
-* 16 mhz reference through 1 kohm, reset released at 1 us
+* 16 mhz reference through 1 kohm, reset from 20 ns to 1 us
+* the logic runs in verilator, which applies an asynchronous reset only on its falling edge
 vclk clk_drv 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 rclk clk_drv clk 1k
-vrst rst_drv 0 pwl(0 0 1u 0 1.001u {vdd})
+vrst rst_drv 0 pwl(0 {vdd} 20n {vdd} 21n 0 1u 0 1.001u {vdd})
 rrst rst_drv rst_n 1k
 
 * serial port idle, start low

@@ -1,6 +1,7 @@
 kasbb input offset
 .include bench/fixture.spice
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+* banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 
 vsigp sigp scm dc 0
 vsign sign scm dc 0

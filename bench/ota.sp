@@ -3,6 +3,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {0.3*vdd}
 iref ib 0 10u
 xdut inp inn outp outn outp outn vcm ib vdd 0 kasbb_ota
+* one ota alone, with no bank, since the gain is a dc figure that the code does not move
 
 * dc feedback only, through 1 meg-henry chokes
 lfbp outp inn 1e6

@@ -1,14 +1,16 @@
 kasbb test mode offset
 .include bench/fixture.spice
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+* banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 
 vsigp sigp scm dc 0
 vsign sign scm dc 0
 
 * normal to 10 us, stage-1 observe to 20 us, stage-2 observe to 30 us, set by the test controller
 
-* reset, released at 1 us
-vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+* reset from 20 ns, released at 1 us
+* the logic runs in verilator, which applies an asynchronous reset only on its falling edge
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 1u 0 1.001u {vdd})
 
 * frames a5 (short, stage-1 observe) and a6 (short, stage-2 observe) at 5 MHz
 * a frame applies on the third rising sclk edge with csn high, here at 10 us and 20 us, and

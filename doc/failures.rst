@@ -86,3 +86,30 @@ Other ways were simulated first. Longer pairs (0.22 to 1 um) moved the fault to 
 -----------------------------------------------------------
 
 At ss with high R and C and 85 C the channel reaches 0.738 MHz, and at ff with low R and C and -40 C it reaches 1.296 MHz. The kit's res_high_po sheet spans 277 to 370 ohm/sq and cap_mim_m3_1 spans 1.78 to 2.23 fF/um2, so the RC product alone spans 1.674 to 1, already more than the window's 1.667 to 1, and the resistor's 3 % a side over -40 to 85 C takes it further. ``make crossed`` also runs the ac bench at both temperature ends of each crossed corner, where the channel spans 0.726 to 1.316 MHz. Three ways were worked through on paper. Centring the typical corner cannot help, since lifting the low end to 0.75 MHz needs a 1.7 % higher corner and pulling the high end to 1.25 MHz needs a 3.6 % lower one. Narrower resistors put more of the value into the contact heads, which spread by only 12.5 % and carry no temperature coefficient, but even with half of each resistor in its heads the ratio only falls to about 1.70 to 1, while the narrower strips add mismatch. A faster OTA removes only its own droop of the corner (3.9 % at tt), which moves every corner by about the same factor. The f3db_temperature row therefore stays on the pending list with these figures until an RC tuning loop exists.
+
+The RC tuning loop now holds the row, and the note below on the tuned corner gives its figures.
+
+Replica sized from its time constant decided one code low
+---------------------------------------------------------
+
+The replica resistor was first sized so that R times the replica capacitance at code 26 times ln 2 gave 1.000 us, which is 84.1 kohm. The tune bench then returned code 25 at tt. The equation leaves out the junctions of the off units' switches (0.76 unit at code 0), the strip's own capacitance and the comparator input. The resistor is now sized from the tune bench so that the tt decision falls between codes 26 and 27 (83.0 kohm as eleven strips), and those parasitics take the place of the half unit that makes the result the nearest code (0.55 unit at tt, 0.44 at slow, 0.68 at fast).
+
+Driver pfet leaked after calibration
+------------------------------------
+
+With L of 0.15 um the 100 um driver pfet of kasbb_tune leaked 2.5 uA at ff and 85 C while en was low. Every pfet of the replica's logic and driver now has L of 0.25 um, and the tuner draws 0.22 uA after done at fast and 85 C (tune bench).
+
+Calibration decks voided by the Icarus model
+--------------------------------------------
+
+The ac, noise, im3 and model decks run their own analysis after the calibration transient. An Icarus model cannot start again in that second analysis, so d_cosim reported mismatched port counts there, and the sign-off command voids a run with that message. The controllers are now built with Verilator through ngspice's vlnggen script (make cosim), whose model starts afresh in every analysis, so the message no longer appears. Verilator applies an asynchronous reset only on its edge, so each deck now drives rst_n high for 20 ns before the reset. The first testmode run on the Verilator model dropped its first frame because kasbb_testctl had never been reset.
+
+Clock edges slowed the two-tone transient
+-----------------------------------------
+
+Once the logic started afresh in the second analysis, the 16 MHz reference kept setting breakpoints through the 110 us two-tone transient, which then ran for more than ten minutes at tt. After the calibration the decks now stop the reference, which holds the tuner in reset.
+
+Code read as 46.8
+-----------------
+
+The first calibration script compared each code bit with vdd/2 using the characters < and >, which ngspice takes as file redirection in a control line. The code then read as 46.8 at tt. The comparisons now use lt and gt, and the script voids the run unless every bit ends within 10 % of a rail and done is high.

@@ -1,8 +1,10 @@
-.subckt kasbb_tune charge latch en t0 t1 t2 t3 t4 t5 cmp vdd vss centring=1.0
+.subckt kasbb_tune charge latch en t0 t1 t2 t3 t4 t5 cmp vdd vss centring=1.00175
 
 * replica strip length
 * 1.205 um of body matches one head, and centring scales the whole replica resistance
 * (83.1 kohm at 1.0, with the decision between codes 26 and 27 at tt)
+* centring sits midway between the values at which slow, 85 c and fast, -40 c change code
+* (1.0015 and 1.002), which leaves the tuned corner most room at the extreme corners
 .param strip_l = {centring*32.749-1.205}
 
 * control buffers

@@ -337,7 +337,7 @@ def test_bench_with_garbled_temperature_fails(tmp_path):
 def test_project_includes_are_read_in_with_the_root():
     lines = list(bench.expanded(["title", ".include bench/calibration.spice", "r1 a 0 1k"]))
     assert lines[0] == "title" and lines[-1] == "r1 a 0 1k"
-    assert any(f'sim_args=["{ROOT}/build/kasbb_cosim"]' in line for line in lines)
+    assert any(f'simulation="{ROOT}/build/cosim/kasbb_cosim.so"' in line for line in lines)
     assert not any("$ROOT" in line for line in lines)
 
 
