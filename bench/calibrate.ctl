@@ -29,13 +29,16 @@ end
 if $calibrated = 1
   meas tran release when v(rst_n)=$&half rise=1
   meas tran finish when v(done)=$&half rise=1
+  meas tran active avg i(vtune) from=2u to=9.5u
   meas tran idle avg i(vtune) from=10.5u to=11.5u
   let margin = (code + (63 - code) - abs(code - (63 - code)))/2
   let elapsed_us = (finish - release)*1e6
+  let active_ua = -active*1e6
   let idle_ua = -idle*1e6
   set code = "$&code"
   set code_margin = "$&margin"
   set elapsed_us = "$&elapsed_us"
+  set active_ua = "$&active_ua"
   set idle_ua = "$&idle_ua"
 end
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, and R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, and T1 to T8 from the review of the plan for the RC tuning loop.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R8
      - The testmode bench drives the multiplexer from ideal sources, so the controller's reset state and edges never reach ngspice.
      - minor for locked rows
-     - The testmode bench runs kasbb_testctl in Icarus through d_cosim (bench/testctl_cosim.sv, built by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
+     - The testmode bench runs kasbb_testctl in Icarus through d_cosim (bench/kasbb_cosim.sv, built by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
      - testmode_offset row (20 samples, 58 uV at tt extracted) and testmode_offset_low_supply row (72 uV at fast on 1.62 V)
    * - R9
      - The series switches conduct through the nfet alone at 0.3 vdd, and their Ron modulation uses most of the IM3 margin at slow.
@@ -85,8 +85,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R13
      - ff at -40 C with low R and C, and ss at 85 C with high R and C, leave the 0.75 to 1.25 MHz window, because the kit's R and C spread alone (0.758 to 1.269 times) is wider than the window.
      - product limit
-     - The RC tuning loop of later work. The three locked corners hold (0.788 and 1.209 MHz extracted). make sweep runs the model bench at all 27 points of the box, each with the transistor channel beside the model. The window is left at ff and -40 C (1.296 MHz, 3.7 % above) and at ss and 85 C (0.738 MHz, 1.6 % below), and the datasheet states both. The f3db_temperature row now runs the locked corners at both temperature ends in CI and stands in signoff/pending.
-     - f3db row at the three corners, f3db_temperature row (on the pending list), make sweep (doc/sweep.rst), make crossed (doc/crossed.rst), doc/datasheet.rst
+     - The RC tuning loop (rows T1 to T8) sets every filter capacitor at power-up. Untuned, the window was left at ff and -40 C (1.296 MHz) and at ss and 85 C (0.738 MHz). The f3db_temperature row runs the locked corners at both temperature ends in CI, now on the tuned channel.
+     - f3db, f3db_temperature and f3db_tuned rows, make sweep (doc/sweep.rst), make crossed (doc/crossed.rst)
    * - R14
      - The ota bench read each device's operating point through @m probes, which an extracted netlist renumbers, so the run would void and ota_gain would have no value.
      - blocks ota_gain once drawn
@@ -112,3 +112,43 @@ The plan was reviewed before design work by readers who saw only the requirement
      - blocks the model fault
      - The planted fault stage2_r1_r3_swapped swaps the wiring of stage 2's R1 and R3 and keeps their names. The transistors' -3 dB frequency falls to 0.652 MHz at tt while the model stays at 0.958 MHz, an error of 47 %.
      - faults check of signoff/kasbb.toml (stage2_r1_r3_swapped caught by model_f3db)
+   * - T1
+     - d_cosim runs only in the first analysis of an ngspice run, so an AC analysis after the calibration sees the reset code and the tuned rows read code 0 with no error in the log.
+     - breaks a bench, blocks the f3db rows
+     - The calibration transient (bench/calibrate.ctl) is the first analysis of the ac, noise, im3 and model decks, with no operating point before it. The code read at its end sets the bank-gate sources of the channel (bench/hold_code.ctl) before the AC, noise or second transient. The controllers are built with Verilator, whose model starts again in every later analysis, and the reference clock is stopped after the calibration so that the tuner stays in reset there.
+     - f3db_tuned and every -3 dB row, with the code printed by the ac, noise, im3 and model benches
+   * - T2
+     - Two Icarus d_cosim instances in one ngspice run end in a segmentation fault.
+     - breaks a bench
+     - One top, bench/kasbb_cosim.sv, holds kasbb_testctl and kasbb_rctune with one input and one output vector, and every deck loads the one library that make cosim builds from it.
+     - testmode rows and every tuned bench
+   * - T3
+     - The model bench takes C1 and C2 by fixed instance names and refuses any element other than a resistor or a capacitor, so switched bank units stop it.
+     - breaks a bench, blocks model_f3db
+     - The model bench runs the calibrated channel first, then places each bank (xc1a, xc1b, xc2a, xc2b) alone between sources with its gates at the tuned code and takes its capacitance from its admittance at 1 MHz. Pytest cases read a bank netlist, refuse one with a missing gate and check the gate levels of a known code.
+     - model_f3db row, tests/test_model.py
+   * - T4
+     - The replica has no OTA, and the extracted OTA lowers the corner by several percent, which moves with the corner.
+     - blocks f3db_tuned
+     - The model bench prints the OTA's share, the transistors against the ideal-amplifier equations of the same measured networks at the tuned code: 3.96 % at tt, 3.79 % at slow and 3.93 % at fast. The replica resistor is scaled so that the code boundaries fall where the tuned corner has the most room at the extreme corners (centring 1.00175, between the values 1.0015 and 1.002 at which slow at 85 C and fast at -40 C change code in the tune bench).
+     - f3db_tuned at every corner and both temperature ends
+   * - T5
+     - Keeping the trial bit whenever the replica is too fast returns the largest code that is still too fast, up to one LSB low.
+     - costs half of the 3 % row
+     - The replica bank has 63 fixed units, and the comparator input with its kick on the threshold adds 0.55 unit at tt (0.44 at slow, 0.68 at fast), so the replica is about half a unit smaller than the filter's 64 and the result is the nearest code. The cocotb bench checks the nearest code over a sweep of targets from -3 to 66 codes.
+     - cocotb bench of kasbb_rctune (logic_bench), f3db_tuned
+   * - T6
+     - The replica resistor's own capacitance to the substrate does not scale with the code, and a small replica would carry 2 % of it.
+     - costs margin
+     - The replica holds 17.2 pF at code 26 (89.55 units of 191.7 fF).
+     - f3db_tuned at slow and fast
+   * - T7
+     - A single code bus would make the running filter step through every trial code during a calibration.
+     - breaks the hold behaviour
+     - kasbb_rctune drives trial[5:0] to kasbb_tune and code[5:0] to the channels. code resets to mid-scale and loads only at done.
+     - cocotb bench (code held from start to done in every restart case), cmstart code-step cases
+   * - T8
+     - The code is fixed after calibration while the resistors and the OTA keep moving the corner by about -0.05 %/K.
+     - overstates the tuned figure
+     - The ac bench prints the corner at -40 and 85 C with the code held, and the datasheet gives the temperature change after which the calibration is restarted.
+     - f3db_drift_low and f3db_drift_high rows, datasheet

@@ -113,3 +113,8 @@ Code read as 46.8
 -----------------
 
 The first calibration script compared each code bit with vdd/2 using the characters < and >, which ngspice takes as file redirection in a control line. The code then read as 46.8 at tt. The comparisons now use lt and gt, and the script voids the run unless every bit ends within 10 % of a rail and done is high.
+
+Off bank units raise the two-tone distortion
+--------------------------------------------
+
+With the banks in place the im3 bench gave -77.8 dBc at tt against -85.4 dBc before. At tt the figure is -85.6 dBc at code 63, where every unit is on, and -74.7 dBc at code 0, where every unit is off. An off unit's inner node has no path but its off switch and junction, so it rests near 0.04 V. The plate of a C2 unit is on the stage output, so the inner node follows the output below ground, where the switch starts to conduct into the OTA input. A keeper that held the node at vcm would have to stay far above the unit's reactance down to the lowest tone (about 120 Mohm at 10 kHz for a 131 fF unit), which no device of the kit gives linearly. This is not mended. The row holds with 14.7 dB to spare at the worst code, and at slow the figure (-74.7 dBc) is still set by the output swing as before.

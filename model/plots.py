@@ -16,7 +16,7 @@ OUT = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "slow", "fast")
 COMMANDS = (
-    ["ac", "im3", "--corner", "tt,slow,fast"],
+    ["ac", "im3", "--corner", "tt,slow,fast", "--samples", "0"],
     ["noise", "--corner", "tt"],
 )
 
@@ -35,7 +35,7 @@ def columns(path):
     return rows[:, 0], rows[:, 1]
 
 
-def ideal_response(frequency, f0=0.960e6):
+def ideal_response(frequency, f0=1.000e6):
     channel = Channel(Stage(*butterworth_stage(f0, 0.5412, 4), c_inner=0.0, ota=ideal_ota()),
                       Stage(*butterworth_stage(f0, 1.3066, 1), c_inner=0.0, ota=ideal_ota()))
     return 20 * np.log10(np.abs(channel.gain(frequency)))
@@ -51,9 +51,9 @@ def response_plot(pyplot, target):
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         frequency, gain = columns(OUT / "spec" / "ac" / corner / "response.txt")
-        axis.semilogx(frequency, gain, label=f"{corner}, extracted OTA")
+        axis.semilogx(frequency, gain, label=f"{corner}, tuned, extracted OTA")
     axis.semilogx(frequency, ideal_response(frequency), color="black", linestyle="--",
-                  label="ideal Butterworth, 0.960 MHz")
+                  label="ideal Butterworth, 1.000 MHz")
     axis.set_xlim(1e4, 1e8)
     axis.set_ylim(-80, 20)
     axis.set_xlabel("frequency (Hz)")

@@ -12,7 +12,8 @@ CORNERS = ("slow", "tt", "fast")
 TEMPERATURES = "-40,27,85"
 SUPPLIES = "1.62,1.8,1.98"
 TONE_SCALES = "0.5,1,1.5,1.8,2"
-WINDOW_MHZ = (0.75, 1.25)
+# the tuned window of the f3db_tuned row
+WINDOW_MHZ = (0.97, 1.03)
 IM3_LIMIT = -60.0
 TONE_PEAK = 0.25
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -66,6 +67,7 @@ def box_points(folder):
             "transistors": values.get("transistor_f3db_mhz"),
             "error": values.get("f3db_error_pct"),
             "im3": values.get("im3_dbc"),
+            "code": values.get("code"),
         }
         if point["model"] is None:
             point["failure"] = last_line(run / "command.log")
@@ -115,10 +117,11 @@ def write_report(path, box_command, box, swing_command, swing):
         "Sweeps",
         "======",
         "",
-        "The -3 dB frequency over the whole box of process, supply and temperature, from the model bench",
-        "(model/bench.py) at each point. Every point also runs the transistor channel, extracted OTA, so the",
-        "transistor column stands beside the model. The process corners carry their R and C, so slow is ss with",
-        "high R and C and fast is ff with low R and C. The window is 0.75 to 1.25 MHz.",
+        "The tuned -3 dB frequency over the whole box of process, supply and temperature, from the model bench",
+        "(model/bench.py) at each point. Every point first calibrates the channel (extracted OTA) with the tuning",
+        "loop at that point, then runs its AC response at the code found, so the transistor column stands beside",
+        "the model at the same code. The process corners carry their R and C, so slow is ss with high R and C and",
+        "fast is ff with low R and C. The window is the tuned row's 0.97 to 1.03 MHz.",
         "",
         f"Command: ``{box_command}`` (one for each process corner).",
         "",
@@ -128,6 +131,7 @@ def write_report(path, box_command, box, swing_command, swing):
         "   * - Process",
         "     - Supply (V)",
         "     - Temperature (C)",
+        "     - Code",
         "     - Model (MHz)",
         "     - Transistors (MHz)",
         "     - Model error (%)",
@@ -142,6 +146,7 @@ def write_report(path, box_command, box, swing_command, swing):
             f"   * - {point['corner']}",
             f"     - {point['vdd']:g}",
             f"     - {point['temp']:g}",
+            f"     - {number(point['code'], 0)}",
             f"     - {number(point['model'])}",
             f"     - {number(point['transistors'])}",
             f"     - {number(point['error'], 2)}",

@@ -12,12 +12,12 @@ import sweep  # noqa: E402
 
 
 @pytest.mark.parametrize("f3db, verdict", [
-    (0.960, "inside"),
-    (0.75, "inside"),
-    (1.25, "inside"),
-    (0.738, "1.6 % below"),
-    (1.296, "3.7 % above"),
-    (0.375, "50.0 % below"),
+    (1.000, "inside"),
+    (0.97, "inside"),
+    (1.03, "inside"),
+    (0.9603, "1.0 % below"),
+    (1.0403, "1.0 % above"),
+    (0.485, "50.0 % below"),
 ])
 def test_window_verdict(f3db, verdict):
     assert sweep.window_verdict(f3db) == verdict
