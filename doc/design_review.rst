@@ -130,7 +130,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - T4
      - The replica has no OTA, and the extracted OTA lowers the corner by several percent, which moves with the corner.
      - blocks f3db_tuned
-     - The model bench prints the OTA's share, the transistors against the ideal-amplifier equations of the same measured networks at the tuned code: 3.96 % at tt, 3.79 % at slow and 3.93 % at fast. The replica resistor is scaled so that the code boundaries fall where the tuned corner has the most room at the extreme corners (centring 1.00175, between the values 1.0015 and 1.002 at which slow at 85 C and fast at -40 C change code in the tune bench).
+     - The model bench prints the OTA's share, the transistors against the ideal-amplifier equations of the same measured networks at the tuned code: 3.96 % at tt, 3.79 % at slow and 3.93 % at fast, flatter than budgeted. The ideal-amplifier corner at the tuned code spans 1.031 (slow) to 1.053 MHz (fast), so the replica's own tracking and the quantisation set the spread. The replica resistor is scaled so that the code boundaries fall where the tuned corner has the most room at the extreme corners (centring 1.00175 in kasbb_tune, midway between 1.0015 and 1.002, at which slow at 85 C and fast at -40 C change code in the tune bench). The tuned corner then spans 0.985 to 1.015 MHz over the nine corner and temperature points.
      - f3db_tuned at every corner and both temperature ends
    * - T5
      - Keeping the trial bit whenever the replica is too fast returns the largest code that is still too fast, up to one LSB low.

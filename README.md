@@ -1,55 +1,74 @@
 # kasbb
 
-kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz short-range radio on SKY130. One channel is a fourth-order Butterworth lowpass with a 1.0 MHz corner and a gain of 4, built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each take one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and a continuous-time CMFB with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a test pin.
+kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz short-range radio on SKY130. One channel is a fourth-order Butterworth lowpass with a 1.0 MHz corner and a gain of 4, built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each take one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and a continuous-time CMFB with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a test pin. Every filter capacitor is a fixed part and a six-bit binary bank, and an RC tuning loop, one for the I/Q pair, sets the code of all banks at power-up so that the corner sits at 1.000 MHz over process, supply, temperature and mismatch.
 
 ```
  inp ─┐                                                                 ┌─ outp
       ├─ kasbb_testmux ─ kasbb_stage1 (Q 0.54, gain 4) ─ kasbb_stage2 (Q 1.31, gain 1) ─┤
- inn ─┘   series switches    │ s1p/s1n                          │ outp/outn   └─ outn
+ inn ─┘   series switches    │ s1p/s1n     C1, C2 banks     │ outp/outn   C1, C2 banks └─ outn
           input short        └──── observe switches, 2 kohm ────┘
                                           └─ testp / testn
  ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
  short, obs1, obs2 from kasbb_testctl (mode_i or mode_q), set over rst_n, sclk, csn, sdi, sdo
+ c5..c0 of both channels from kasbb_rctune code[5:0] (clk 16 MHz, rst_n, start, done, range)
+   kasbb_rctune ── en, charge, latch, trial[5:0] ──► kasbb_tune (replica RC, clocked comparator) ── cmp ──►
 ```
 
-The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the test-mode frames, the results at each corner with their curves, and the limits of use.
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the test-mode frames, the tuning sequence, the results at each corner with their curves, and the limits of use.
 
 ## Results
 
-Three sources give the figures below. The extracted run is `signoff run signoff/kasbb.toml`, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. The schematic run is `signoff sim signoff/kasbb.toml ac loop ota cmstart im3 noise offset testmode supply model --schematic`, with the same benches and the OTA schematic in place of its layout. The model column is the model bench of the extracted run (model/bench.py), which simulates the OTA, the multiplexer switch and every element of the two stage networks at the corner, feeds model/kasbb_model.py with them, and compares it with the channel's AC response on the same netlists. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds.
+Two sources give the figures below. The extracted run is `signoff run signoff/kasbb.toml`, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. The model column is the model bench of the same run (model/bench.py), which calibrates the channel, simulates the OTA, the multiplexer switch and every element and bank of the two stage networks at the tuned code, feeds model/kasbb_model.py with them, and compares it with the channel's AC response at that code. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds. The schematic run of earlier releases (OTA schematic in place of its layout) has not been repeated since the banks and the tuning loop came in.
 
-| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast | Bench |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| -3 dB frequency | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.962 MHz | 0.789 MHz | 1.212 MHz | 0.960 MHz | 0.788 MHz | 1.209 MHz | 0.958 MHz | 0.787 MHz | 1.206 MHz | ac, model |
-| Model -3 dB error against the transistors | 3 % | 0.17 % | 0.12 % | 0.24 % | 0.20 % | 0.14 % | 0.28 % | | | | model |
-| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.22 mV | | | 1.13 mV | | | | | | offset |
-| Phase margin, stage 1 differential | 55 deg | 104 deg | 112 deg | 99 deg | 101 deg | 108 deg | 96 deg | | | | loop |
-| Phase margin, stage 2 differential | 55 deg | 95 deg | 101 deg | 89 deg | 92 deg | 98 deg | 87 deg | | | | loop |
-| Phase margin, stage 1 common mode | 55 deg | 74 deg | 78 deg | 70 deg | 72 deg | 76 deg | 69 deg | | | | loop |
-| Phase margin, stage 2 common mode | 55 deg | 71 deg | 75 deg | 68 deg | 70 deg | 73 deg | 67 deg | | | | loop |
-| OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.2 dB | 80.1 dB | 84.1 dB | 86.2 dB | 80.1 dB | | | | ota |
-| CMFB settling, either rail or power-up | 10 us | 0.52 us | 0.85 us | 0.44 us | 0.58 us | 0.95 us | 0.50 us | | | | cmstart |
-| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.5 dBc | -74.9 dBc | -87.0 dBc | -85.4 dBc | -74.9 dBc | -86.9 dBc | -80.3 dBc | -79.6 dBc | -80.2 dBc | im3, model |
-| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 32.1, 37.1 uV | | | 32.2, 37.2 uV | | | 31.5 uV (27 C) | | | noise, model |
-| Test-pin offset match, worst of 20 samples | 100 uV | 61 uV | | | 58 uV | | | | | | testmode |
-| Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 75 uV | | | 72 uV | | | | testmode |
-| Supply current | 2.5 mA | 1.34 mA | | | 1.34 mA | | | | | | supply |
+The ac, noise, im3 and model benches first run the whole calibration, kasbb_tune with kasbb_rctune in ngspice, and then hold the code that it found, so every -3 dB figure below is the tuned corner.
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. The settling figure is the worst of four rail cases and a power-up from 0 V, in which the CMFB error is already within 10 mV when vdd reaches its final value, at every corner. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the two runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (`signoff sim signoff/kasbb.toml offset --samples 300`) the offset sigma is 1.10 mV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself, run in Icarus through d_cosim. The testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 0.998 MHz at tt, 3.9 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations.
+| Row | Limit | Extracted tt | slow | fast | Model tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency, tuned | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.999 MHz | 0.992 MHz | 1.012 MHz | 0.997 MHz | 0.989 MHz | 1.010 MHz | ac, model |
+| Tuned code | | 26 | 8 | 52 | | | | ac |
+| Model -3 dB error against the transistors | 3 % | 0.19 % | 0.23 % | 0.16 % | | | | model |
+| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.02 mV | | | | | | offset |
+| Phase margin, stage 1 differential | 55 deg | 97.7 deg | 104.8 deg | 92.4 deg | | | | loop |
+| Phase margin, stage 2 differential | 55 deg | 89.1 deg | 95.4 deg | 83.7 deg | | | | loop |
+| Phase margin, stage 1 common mode | 55 deg | 71.2 deg | 75.1 deg | 68.0 deg | | | | loop |
+| Phase margin, stage 2 common mode | 55 deg | 69.0 deg | 72.7 deg | 66.4 deg | | | | loop |
+| OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.2 dB | 80.1 dB | | | | ota |
+| CMFB settling, either rail, power-up or a code step | 10 us | 0.58 us | 1.00 us | 0.50 us | | | | cmstart |
+| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -77.8 dBc | -74.7 dBc | -80.5 dBc | -80.4 dBc | -79.7 dBc | -80.2 dBc | im3, model |
+| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 31.1, 34.7 uV | | | 30.5 uV (27 C) | | | noise, model |
+| Test-pin offset match, worst of 20 samples | 100 uV | 56 uV | | | | | | testmode |
+| Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 41 uV | | | | testmode |
+| Supply current | 2.5 mA | 1.34 mA | | | | | | supply |
 
-The test controller is judged apart from the analog corners, in the extracted run:
+The tuning loop has rows of the project's own in signoff/kasbb.toml, judged in the same run.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Failed checks, cocotb bench (1695 checks) and reset test (108 checks) | 0 | 0 | logic |
+| f3db_tuned, every corner calibrated and measured at -40, 27 and 85 C | 0.97 to 1.03 MHz (stretch 0.98 to 1.02) | 0.985 (slow, 27 C) to 1.015 MHz (fast, -40 C), stretch met | ac |
+| f3db_tuned_mismatch, 30 samples at tt, each calibrated anew | 0.97 to 1.03 MHz | 0.996 to 1.012 MHz (codes 25 and 26) | ac |
+| f3db_drift_low and f3db_drift_high, code held from the calibration temperature to -40 and 85 C | 0.75 and 1.25 MHz | 0.926 MHz (slow, calibrated at -40 C) and 1.083 MHz (fast, calibrated at 85 C) | ac |
+| f3db_temperature, every corner at -40 and 85 C | 0.75 to 1.25 MHz | 0.992 to 1.015 MHz | ac |
+| tune_code_margin, every corner and at -40 and 85 C | 2 LSB | 3 LSB (code 3 at slow and 85 C, code 60 at fast and -40 C) | tune |
+| tune_time, rst_n to done | 10 us | 8.89 us | tune |
+| comparator_offset, sigma of 30 samples at tt | 1.5 mV | 1.21 mV | comparator |
+
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63, the two ends of the bank. The settling figure is the worst of four rail cases, a power-up from 0 V and two steps of the code from mid-scale to either end while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim, and the testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 1.040 MHz at tt, 3.96 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. The off bank units raise the IM3 at tt from -85.4 dBc of the fixed capacitors to -77.8 dBc (doc/failures.rst).
+
+The two controllers are judged apart from the analog corners, in the extracted run:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks, cocotb benches of kasbb_testctl (1695 checks) and kasbb_rctune (24,822 checks) and reset test of both (867 checks) | 0 | 0 | logic |
 | Outputs unknown after reset | 0 | 0 | logic |
-| Setup slack, worst of slow and fast, 5 % derate | 0 ns | 27.83 ns (slow) | flow |
-| Hold slack, worst of slow and fast, 5 % derate | 0 ns | 0.157 ns (fast) | flow |
+| Setup slack, worst of slow and fast, 5 % derate | 0 ns | 0.714 ns (slow, clk) | flow |
+| Hold slack, worst of slow and fast, 5 % derate | 0 ns | 0.095 ns (fast, reset removal) | flow |
 | Violations after detailed routing | 0 | 0 | flow |
 
-Four planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
+The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.sv, 269 cells, 3,263 um2 of cells) with sclk at 10 MHz and clk at 16 MHz as asynchronous clocks. charge and latch must reach their pins within 3 ns of the clock edge, which sets the setup slack.
 
-`make sweep` runs the model bench over the whole box of process, supply and temperature and the im3 bench against the tone level at slow. `make crossed` runs every channel bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. The untuned -3 dB frequency leaves the 0.75 to 1.25 MHz window at the signed-off corners taken to the other end of the temperature range, 1.296 MHz at fast and -40 C and 0.738 MHz at slow and 85 C. The f3db_temperature row checks this in CI and stands in signoff/pending, because the kit's R and C spread alone fills the window and only an RC tuning loop can hold it (doc/failures.rst). IM3 reaches -60 dBc at slow between 0.9 and 1.0 Vppd a tone.
+Six planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
+
+`make sweep` runs the model bench, and with it the calibrated channel, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow. `make crossed` runs every channel bench and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. IM3 reaches -60 dBc at slow between 0.9 and 1.0 Vppd a tone (before the banks, doc/sweep.rst).
 
 ## Layout
 
@@ -66,11 +85,11 @@ make run     # every bench at tt, the model and the logic bench, then the table 
 make test    # pytest, the GDS, signoff run on both configurations, then the open items
 ```
 
-`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/testctl_cosim (bench/testctl_cosim.sv around rtl/kasbb_testctl.sv), which the testmode bench loads through d_cosim, and `make run` and `make signoff` build it first. `make logic` and `make flow` run the controller's bench and its OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves, and `make crossed` runs the crossed corners into build/crossed/. .ci/run installs Icarus where it is missing and the Python packages of requirements.txt, and calls `make test`.
+`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/cosim/kasbb_cosim.so with Verilator through ngspice's vlnggen script, from bench/kasbb_cosim.sv around rtl/kasbb_testctl.sv and rtl/kasbb_rctune.sv. Every deck that runs logic (testmode, tune and the calibrated ac, noise, im3 and model benches) loads that one library through d_cosim, and `make run` and `make signoff` build it first. Verilator is used because an Icarus model cannot start again in the analyses that follow a calibration. `make logic` and `make flow` run the controllers' benches and their OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves, and `make crossed` runs the crossed corners into build/crossed/. .ci/run installs Icarus, Verilator and g++ where they are missing and the Python packages of requirements.txt, and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the two rows that signoff/kasbb.toml adds at crossed conditions, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. signoff/kasbb.toml ends in SIGNOFF OPEN for now, with the f3db_temperature row on that list.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is empty now.
 
 ## Ports of kasbb_channel
 
@@ -83,18 +102,35 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 | ibias | input | 10 uA reference current, sunk by kasbb_bias |
 | short | input | high opens the input and shorts the stage-1 input through the replica switches |
 | obs1, obs2 | input | high routes the stage-1 or stage-2 output to the test pins, never both |
+| c0 to c5 | input | bank code, c5 the MSB, from code[5:0] of kasbb_rctune, CMOS levels on vdd |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+## Ports of the tuning loop
+
+| Block | Port | Direction | Description |
+|---|---|---|---|
+| kasbb_tune | charge, latch, en | input | from kasbb_rctune, CMOS levels on vdd |
+| kasbb_tune | t0 to t5 | input | trial code of the replica bank, t5 the MSB |
+| kasbb_tune | cmp | output | high when the replica crossed vdd/2 before latch rose, held until the next latch |
+| kasbb_tune | vdd, vss | supply | 1.62 to 1.98 V, no static current while en is low |
+| kasbb_rctune | clk | input | 16 MHz reference |
+| kasbb_rctune | rst_n | input | asynchronous reset, active low, released on clk; a calibration follows every release |
+| kasbb_rctune | start | input | a rising edge starts a calibration (clk domain) |
+| kasbb_rctune | cmp | input | from kasbb_tune |
+| kasbb_rctune | en, charge, latch, trial[5:0] | output | to kasbb_tune |
+| kasbb_rctune | code[5:0] | output | to c5..c0 of both channels, mid-scale from reset, loaded at done |
+| kasbb_rctune | done, range | output | calibration finished; code at 0 or 63 |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: kasbb_ota, kasbb_bias, kasbb_testmux (the signoff cells), kasbb_stage1, kasbb_stage2, kasbb_channel |
-| rtl/ | kasbb_testctl, the serial test controller |
+| spice/ | one block a file: kasbb_ota, kasbb_bias, kasbb_testmux, kasbb_bank, kasbb_tune (the signoff cells), kasbb_stage1, kasbb_stage2, kasbb_channel |
+| rtl/ | kasbb_testctl, the serial test controller, kasbb_rctune, the tuning logic, and kasbb_control, the flow's top that holds both |
 | model/ | the Python model, its command bench and decks, and the sweep and plot scripts |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | layout/ | the drawing script of kasbb_ota and the script that renders its picture |
-| bench/ | ngspice testbenches, their shared fixture, the IM3 post script, the d_cosim wrapper, and the logic and flow benches |
+| bench/ | ngspice testbenches, their shared fixture, the calibration circuit and its control scripts, the IM3 post script, the d_cosim top, and the logic and flow benches |
 | signoff/ | the two configurations, the locked limits and the open items |
-| tests/ | pytest cases, the cocotb bench and reset test under tests/logic, own inputs under tests/cases, and planted faults under tests/faults |
-| doc/ | datasheet and its curves, sweep results, design review table and design failure notes |
+| tests/ | pytest cases, the cocotb benches and reset test under tests/logic, own inputs under tests/cases, and planted faults under tests/faults |
+| doc/ | datasheet and its curves, sweep and crossed-corner results, design review table and design failure notes |
