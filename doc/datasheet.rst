@@ -1,22 +1,25 @@
 kasbb channel-select filter
 ===========================
 
-kasbb is one channel of the baseband channel-select filter for the zero-IF receiver of a 2.4 GHz short-range radio on SKY130. It is a fourth-order Butterworth lowpass with a -3 dB frequency of 0.96 MHz and a gain of 4 (12 dB), built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each instantiate one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and continuous-time common-mode feedback with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a pair of test pins, and the serial test controller kasbb_testctl sets the multiplexers of both channels.
+kasbb is one channel of the baseband channel-select filter for the zero-IF receiver of a 2.4 GHz short-range radio on SKY130. It is a fourth-order Butterworth lowpass with a -3 dB frequency of 1.000 MHz and a gain of 4 (12 dB), built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each instantiate one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and continuous-time common-mode feedback with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a pair of test pins, and the serial test controller kasbb_testctl sets the multiplexers of both channels. Every filter capacitor is a fixed part and a six-bit binary bank. An RC tuning loop, one for the I/Q pair, compares a replica time constant built of the filter's own parts with 16 periods of the 16 MHz reference at power-up and sets the code of every bank, so the corner sits at 1.000 MHz over process, supply, temperature and mismatch.
 
 ::
 
    inp ─┐                                                                   ┌─ outp
         ├─ kasbb_testmux ─ kasbb_stage1 (Q 0.541, gain 4) ─ kasbb_stage2 (Q 1.307, gain 1) ─┤
-   inn ─┘   series switches     │ s1p/s1n                           │ outp/outn   └─ outn
+   inn ─┘   series switches     │ s1p/s1n    C1, C2 banks       │ outp/outn   C1, C2 banks └─ outn
             input short         └──── observe switches, 2 kohm ─────┘
                                             └─ testp / testn
    ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
    short, obs1, obs2 ◄── kasbb_testctl mode_i (I channel) or mode_q (Q channel)
                           rst_n, sclk, csn, sdi, sdo
+   c5..c0 of both channels ◄── kasbb_rctune code[5:0] ◄── clk (16 MHz), rst_n, start
+                               │ en, charge, latch, trial[5:0]     ▲ cmp
+                               └──────────► kasbb_tune ────────────┘
 
 Each stage puts R1 from its input to an inner node X, R2 from X to the output, R3 from X to the OTA input, C2 from the OTA input to the output and a floating C1 between the two X nodes. All of the gain sits in the low-Q first stage, so the second OTA's offset and noise count a quarter at the input. Input and output common mode both sit at vcm, so no DC current flows in the filter resistors.
 
-.. list-table:: Stage values as built (half circuit, nominal)
+.. list-table:: Stage values as built (half circuit, nominal code 26)
    :header-rows: 1
 
    * - Stage
@@ -29,25 +32,54 @@ Each stage puts R1 from its input to an inner node X, R2 from X to the output, R
      - C1 (half circuit)
      - C2
    * - 1
-     - 0.96 MHz
+     - 1.000 MHz
      - 0.5412
      - 4
      - 2.92 kohm + switch + 50 ohm source
      - 12 kohm
      - 2.4 kohm
-     - 71.8 pF
-     - 12.3 pF
+     - 69.0 pF
+     - 11.8 pF
    * - 2
-     - 0.96 MHz
+     - 1.000 MHz
      - 1.3066
      - 1
      - 12 kohm
      - 12 kohm
      - 6.0 kohm
-     - 69.4 pF
-     - 5.1 pF
+     - 66.6 pF
+     - 4.88 pF
 
-C1 and C2 sit 4.0 % under the ideal-amplifier values, because the OTA's gain-bandwidth of about 46 MHz (46 to 48 MHz over the three corners, model bench of the extracted run) lowers each pole frequency by about that much.
+Each capacitor is Cu (64 + code), a fixed part of 64 units and bits of 1, 2, 4 to 32 units, so it spans 0.711 (code 0) to 1.411 (code 63) of its value at code 26, about 1.1 % a step. Each unit has its own nfet switch on the low-swing side, the OTA input for C2 and one X node for each half of the floating C1, with half of the C1 units switched at each side. A fixed part of the same unit makes the MIM edge term scale with the bank. Every switch keeps its Ron Cu at least ten times below 1/(2 pi GBW) at slow. The values at code 26 sit 4.0 % under the ideal-amplifier values for 1.000 MHz, because the OTA's gain-bandwidth of about 46 MHz (45.8 to 47.5 MHz over the three corners, model bench of the extracted run) lowers each pole frequency by about that much.
+
+.. list-table:: Bank units
+   :header-rows: 1
+
+   * - Capacitor
+     - Unit (w x l)
+     - Cu
+     - At code 26
+     - Switch (L 0.15 um)
+   * - stage 1 C1, each floating half
+     - 9.64 x 9.64 um
+     - 191.7 fF
+     - 17.25 pF
+     - 2.5 um
+   * - stage 1 C2
+     - 7.95 x 7.94 um
+     - 131.1 fF
+     - 11.80 pF
+     - 1.7 um
+   * - stage 2 C1, each floating half
+     - 9.47 x 9.46 um
+     - 184.9 fF
+     - 16.64 pF
+     - 2.4 um
+   * - stage 2 C2
+     - 5.06 x 5.05 um
+     - 54.2 fF
+     - 4.88 pF
+     - 0.7 um
 
 Pins
 ----
@@ -79,6 +111,9 @@ Pins
    * - obs1, obs2
      - input
      - high routes the stage-1 or the stage-2 output to the test pins
+   * - c0 to c5
+     - input
+     - bank code (c5 the MSB) from code[5:0] of kasbb_rctune, CMOS levels on vdd
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -108,6 +143,62 @@ Pins
      - output
      - {short, obs2, obs1} of the I and the Q channel
 
+.. list-table:: kasbb_tune (one for the I/Q pair)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - charge
+     - input
+     - high charges the replica from vdd, low discharges it
+   * - latch
+     - input
+     - the comparator decides on its rising edge
+   * - en
+     - input
+     - high powers the divider, the preamplifier and the latch; low leaves only leakage
+   * - t0 to t5
+     - input
+     - trial code of the replica bank, t5 the MSB
+   * - cmp
+     - output
+     - high when the replica stood above vdd/2 at the rising edge of latch, held until the next one
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+.. list-table:: kasbb_rctune (one for the I/Q pair)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 16 MHz reference
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flops on clk; a calibration follows every release
+   * - start
+     - input
+     - a rising edge, synchronous to clk, starts a calibration
+   * - cmp
+     - input
+     - from kasbb_tune
+   * - en, charge, latch, trial[5:0]
+     - output
+     - to kasbb_tune
+   * - code[5:0]
+     - output
+     - to c5..c0 of both channels, 100000 from reset, loaded only when done rises
+   * - done
+     - output
+     - low from the start of a calibration until the code is loaded
+   * - range
+     - output
+     - set with done when the code is 0 or 63
+
 Operating conditions
 --------------------
 
@@ -122,6 +213,8 @@ Operating conditions
      - -40 to 85 C
    * - Reference current at ibias
      - 10 uA
+   * - Reference clock at clk of kasbb_rctune
+     - 16 MHz, so that 16 periods last 1.000 us
    * - Input common mode
      - 0.3 vdd from the driving stage, not from vcm
    * - Source resistance
@@ -211,10 +304,92 @@ The readback is loaded on falling sclk edges while csn is high and shifted out o
 
 csn and sdi change after a falling sclk edge and must settle within 20 ns of it. The tester samples sdo before the next rising edge.
 
+RC tuning
+---------
+
+kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (83.3 kohm at tt), and its capacitor is one kasbb_bank with the unit capacitor and switch of stage 1's C1 half and 63 fixed units. The comparator input and its kick on the threshold add about half a unit (0.44 to 0.68 unit over the corners), so the replica stands half a unit below the filter's 64 fixed units and the search ends on the nearest code. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
+
+kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the release of rst_n and on every rising edge of start. It raises en, then decides the trial bits from bit 5 down to bit 0.
+
+.. list-table:: Calibration sequence, in periods of the 16 MHz reference
+   :header-rows: 1
+
+   * - Step
+     - Periods
+     - charge
+     - latch
+     - trial
+   * - reset release (two-flop synchroniser)
+     - 2 to 3
+     - low
+     - low
+     - 100000
+   * - settle (divider and comparator, replica discharged)
+     - 12
+     - low
+     - low
+     - 100000
+   * - charge, each bit
+     - 16
+     - high
+     - low
+     - decided bits, bit under test set
+   * - latch
+     - 1
+     - high
+     - high
+     - unchanged
+   * - decision (cmp sampled at the end)
+     - 1
+     - high
+     - low
+     - unchanged
+   * - discharge before bits 4 to 0
+     - 4
+     - low
+     - low
+     - next bit set, the last one kept or cleared
+
+code[5:0] resets to mid-scale (100000) and loads the result only when done rises, so the filter never sees a trial code, at power-up or in a later calibration. done is low from the start of a calibration to its end. range is set with done when the result is 0 or 63. en falls with done, and the replica, the divider and the comparator then draw only leakage.
+
+.. list-table:: Tuning loop (tune bench run by signoff sim at tt, slow and fast, and ac bench of the extracted run)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Code at the corner's own temperature
+     - 26
+     - 8
+     - 52
+   * - Code at -40 C and 85 C
+     - 28, 23
+     - 8, 3
+     - 60, 52
+   * - Calibration time, rst_n to done
+     - 8.89 us
+     - 8.89 us
+     - 8.89 us
+   * - kasbb_tune current during calibration
+     - 64 uA
+     - 41 uA
+     - 91 uA
+   * - kasbb_tune current after done
+     - 0.003 uA
+     - 0.002 uA
+     - 0.22 uA
+   * - Tuned -3 dB frequency at -40, 27 and 85 C
+     - 1.011, 0.999, 0.996 MHz
+     - 0.992, 0.985, 0.992 MHz
+     - 1.015, 1.013, 1.012 MHz
+
+The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K (tt calibrated at 27 C gives 1.033 MHz at -40 C and 0.964 MHz at 85 C). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.926 to 1.083 MHz at every corner (rows f3db_drift_low and f3db_drift_high). To hold 0.97 to 1.03 MHz, the SoC restarts the calibration whenever the temperature has moved by 25 K since the last one, because the calibrated corner lies within 1.5 % of 1.000 MHz at every corner and 25 K add 1.4 %. A restart changes the filter's code once, when done rises.
+
 Performance
 -----------
 
-Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer and the stage networks stay schematic with junction areas and estimated wire loads. Schematic is ``signoff sim signoff/kasbb.toml BENCH --schematic`` with the same benches. Model is the model bench (model/bench.py) in the extracted run, which feeds model/kasbb_model.py from block runs at the same corner and compares it with the channel's AC response on the same netlists. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The test-pin match is judged at tt and, by the testmode_offset_low_supply row, at fast on the 1.62 V supply. The -3 dB frequency at both ends of the temperature range is the f3db_temperature row, which is on the pending list.
+Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. Model is the model bench (model/bench.py) in the same run, which calibrates the channel, feeds model/kasbb_model.py from block runs at the same corner and the tuned code, and compares it with the channel's AC response at that code. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Every -3 dB figure is the tuned corner: the ac, noise, im3 and model benches run the calibration first and hold its code. The offset, testmode, ota and supply benches run at mid-scale, since the code moves no DC figure. The test-pin match is judged at tt and, by the testmode_offset_low_supply row, at fast on the 1.62 V supply. The schematic run of earlier releases has not been repeated since the banks came in.
 
 .. list-table::
    :header-rows: 1
@@ -225,148 +400,166 @@ Three runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml
      - tt
      - slow
      - fast
-   * - -3 dB frequency
+   * - -3 dB frequency, tuned
      - 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz
      - extracted
-     - 0.960 MHz
-     - 0.788 MHz
-     - 1.209 MHz
-   * -
-     -
-     - schematic
-     - 0.962 MHz
-     - 0.789 MHz
-     - 1.212 MHz
-   * -
-     -
+     - 0.999 MHz
+     - 0.992 MHz
+     - 1.012 MHz
+   * - 
+     - 
      - model
-     - 0.958 MHz
-     - 0.787 MHz
-     - 1.206 MHz
-   * - -3 dB frequency at -40 C and 85 C
-     - 0.75 to 1.25 MHz (open, see Limits of use)
+     - 0.997 MHz
+     - 0.989 MHz
+     - 1.010 MHz
+   * - -3 dB frequency, tuned at -40, 27 and 85 C
+     - 0.97 to 1.03 MHz (stretch 0.98 to 1.02), project row
      - extracted
-     - 0.993, 0.927 MHz
-     - 0.788, 0.738 MHz
-     - 1.296, 1.209 MHz
+     - 1.011, 0.999, 0.996 MHz
+     - 0.992, 0.985, 0.992 MHz
+     - 1.015, 1.013, 1.012 MHz
+   * - -3 dB frequency, tuned, 30 mismatch samples
+     - 0.97 to 1.03 MHz, project row
+     - extracted
+     - 0.996 to 1.012 MHz
+     - 
+     - 
+   * - -3 dB frequency with the code held at -40 and 85 C
+     - 0.75 to 1.25 MHz, project rows
+     - extracted
+     - 0.944 to 1.067 MHz
+     - 0.926 to 1.063 MHz
+     - 0.949 to 1.083 MHz
    * - Model -3 dB error against the transistors
      - 3 %
-     - model, extracted run
-     - 0.20 %
-     - 0.14 %
-     - 0.28 %
-   * -
-     -
-     - model, schematic run
-     - 0.17 %
-     - 0.12 %
-     - 0.24 %
+     - model
+     - 0.19 %
+     - 0.23 %
+     - 0.16 %
    * - Input offset, sigma of 30 samples
      - 2.0 mV (stretch 1.5 mV)
      - extracted
-     - 1.13 mV
-     -
-     -
-   * -
-     -
-     - schematic
-     - 1.22 mV
-     -
-     -
-   * - Phase margin, stage 1 differential, worst mode
+     - 1.02 mV
+     - 
+     - 
+   * - Phase margin, stage 1 differential, worst mode and code
      - 55 deg
      - extracted
-     - 101 deg
-     - 108 deg
-     - 96 deg
-   * - Phase margin, stage 2 differential, worst mode
+     - 97.7 deg
+     - 104.8 deg
+     - 92.4 deg
+   * - Phase margin, stage 2 differential, worst mode and code
      - 55 deg
      - extracted
-     - 92 deg
-     - 98 deg
-     - 87 deg
-   * - Phase margin, stage 1 common mode, worst mode
+     - 89.1 deg
+     - 95.4 deg
+     - 83.7 deg
+   * - Phase margin, stage 1 common mode, worst mode and code
      - 55 deg
      - extracted
-     - 72 deg
-     - 76 deg
-     - 69 deg
-   * - Phase margin, stage 2 common mode, worst mode
+     - 71.2 deg
+     - 75.1 deg
+     - 68.0 deg
+   * - Phase margin, stage 2 common mode, worst mode and code
      - 55 deg
      - extracted
-     - 70 deg
-     - 73 deg
-     - 67 deg
+     - 69.0 deg
+     - 72.7 deg
+     - 66.4 deg
    * - OTA DC gain, CMFB closed, unloaded
      - 60 dB
      - extracted
      - 84.1 dB
      - 86.2 dB
      - 80.1 dB
-   * - CMFB settling, either rail or power-up
+   * - CMFB settling, either rail, power-up or code step
      - 10 us
      - extracted
      - 0.58 us
-     - 0.95 us
+     - 1.00 us
      - 0.50 us
    * - Two-tone IM3, 0.5 Vppd a tone
      - -60 dBc (stretch -70 dBc on the model)
      - extracted
-     - -85.4 dBc
-     - -74.9 dBc
-     - -86.9 dBc
-   * -
-     -
+     - -77.8 dBc
+     - -74.7 dBc
+     - -80.5 dBc
+   * - 
+     - 
      - model
-     - -80.3 dBc
-     - -79.6 dBc
+     - -80.4 dBc
+     - -79.7 dBc
      - -80.2 dBc
    * - Input noise, 10 kHz to 1 MHz
      - 45 uV at tt, 27 and 85 C
      - extracted
-     - 32.2 uV (27 C), 37.2 uV (85 C)
-     -
-     -
-   * -
-     -
+     - 31.1 uV (27 C), 34.7 uV (85 C)
+     - 
+     - 
+   * - 
+     - 
      - model
-     - 31.5 uV (27 C)
-     - 35.1 uV (-40 C)
-     - 28.6 uV (85 C)
+     - 30.5 uV (27 C)
+     - 27.4 uV (-40 C)
+     - 32.2 uV (85 C)
    * - Test-pin offset match, worst of 20 samples
      - 100 uV
      - extracted
-     - 58 uV
-     -
-     -
-   * -
-     -
-     - schematic
-     - 61 uV
-     -
-     -
+     - 56 uV
+     - 
+     - 
    * - Test-pin offset match at 1.62 V, worst of 20 samples
      - 100 uV
      - extracted
-     -
-     -
-     - 72 uV
-   * -
-     -
-     - schematic
-     -
-     -
-     - 75 uV
+     - 
+     - 
+     - 41 uV
    * - Supply current
      - 2.5 mA at tt
      - extracted
      - 1.34 mA
-     -
-     -
+     - 
+     - 
+   * - Tuning comparator offset, sigma of 30 samples
+     - 1.5 mV, project row
+     - schematic
+     - 1.21 mV
+     - 
+     - 
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, so the 30 seeds of the extracted and schematic runs are different draws of the same statistics. Over 300 samples on the extracted OTAs (``signoff sim signoff/kasbb.toml offset --samples 300``) the offset sigma is 1.10 mV. The model with an ideal OTA gives 0.998 MHz at tt, 3.9 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63. The settling figure is the worst of four rail cases, a power-up from 0 V and two code steps from mid-scale to either end of the bank. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 3.96 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
-The test controller is judged apart from the analog corners.
+.. list-table:: Differential input impedance and attenuation (ac bench of the extracted run, tuned code)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Input impedance at 100 kHz
+     - 5.98 kohm
+     - 6.58 kohm
+     - 5.31 kohm
+   * - Input impedance at 1 MHz
+     - 10.4 kohm
+     - 11.4 kohm
+     - 9.25 kohm
+   * - Attenuation against DC at 2 MHz
+     - 24.8 dB
+     - 24.9 dB
+     - 24.5 dB
+   * - Attenuation against DC at 3 MHz
+     - 38.9 dB
+     - 39.0 dB
+     - 38.6 dB
+   * - Attenuation against DC at 4 MHz
+     - 48.9 dB
+     - 49.0 dB
+     - 48.6 dB
+
+The input impedance is the differential impedance at inp and inn, which the mixer drives. It is set by stage 1's R1 (3 kohm a side at DC) and rises toward the corner as the network's inner node follows. The attenuation holds within 0.7 dB over the corners, because the tuning loop holds the corner.
+
+The two controllers are judged apart from the analog corners.
 
 .. list-table::
    :header-rows: 1
@@ -375,47 +568,47 @@ The test controller is judged apart from the analog corners.
      - Limit
      - Result
      - Run
-   * - Failed checks in the cocotb bench and the reset test
+   * - Failed checks in the cocotb benches and the reset test
      - 0
-     - 0 of 1695 cocotb checks and 108 reset checks
+     - 0 of 1695 kasbb_testctl checks, 24,822 kasbb_rctune checks and 867 reset checks
      - logic bench (bench/logic.py), Icarus
    * - Outputs unknown after reset
      - 0
      - 0
-     - logic bench, reset test
+     - logic bench, reset test of both modules
    * - Setup slack, worst of slow and fast, 5 % derate
      - 0 ns
-     - 27.83 ns (slow)
+     - 0.714 ns (slow, clk)
      - flow bench (bench/flow.py), OpenROAD on sky130hd
    * - Hold slack, worst of slow and fast, 5 % derate
      - 0 ns
-     - 0.157 ns (fast)
+     - 0.095 ns (fast, reset removal)
      - flow bench
    * - Violations after detailed routing
      - 0
      - 0
      - flow bench
 
-The routed controller has 98 standard cells (1,398 um2 without taps and fill) on a 62.7 um square die. The flow repairs at ss_100C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and the bench times each corner alone with parasitics extracted by the kit's OpenRCX rules.
+The flow places both controllers in one top (rtl/kasbb_control.sv, 269 standard cells, 3,263 um2 without taps and fill), with sclk at 10 MHz and clk at 16 MHz as asynchronous clocks. charge and latch must reach their pins within 3 ns of the clock edge, which sets the setup slack. The flow repairs at ss_100C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and the bench times each corner alone with parasitics extracted by the kit's OpenRCX rules.
 
 Curves
 ------
 
 .. figure:: response.png
 
-   Magnitude response at tt, slow and fast with both OTAs extracted, and the ideal Butterworth at 0.960 MHz (make plots, from the ac bench).
+   Magnitude response at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 1.000 MHz (make plots, from the ac bench).
 
 .. figure:: noise_density.png
 
-   Input-referred noise density at tt, 27 and 85 C (make plots, from the noise bench).
+   Input-referred noise density at tt, 27 and 85 C, each at its own tuned code (make plots, from the noise bench).
 
 .. figure:: im3_spectrum.png
 
-   Output spectrum of the two-tone test at slow, 0.5 Vppd a tone (make plots, from the im3 bench record).
+   Output spectrum of the two-tone test at slow and the tuned code, 0.5 Vppd a tone (make plots, from the im3 bench record).
 
 .. figure:: fc_box.png
 
-   -3 dB frequency over process, supply and temperature, model and transistors (make sweep).
+   Tuned -3 dB frequency over process, supply and temperature, model and transistors, each point calibrated at its own conditions (make sweep).
 
 .. figure:: im3_swing.png
 
@@ -452,10 +645,14 @@ The cell is 101.6 um by 217.6 um (22,111 um2). From the bottom, the rows are the
 Limits of use
 -------------
 
-The untuned -3 dB frequency follows the kit's R and C spread, which is wider than the 0.75 to 1.25 MHz window. The three signed-off corners hold, but the same corners at the other end of the temperature range do not. At fast with -40 C the channel reaches 1.296 MHz (3.7 % above the window), and at slow with 85 C it falls to 0.738 MHz (1.6 % below), both in the f3db_temperature row of the extracted run, which stands in signoff/pending. With transistors and passives crossed as well, ``make crossed`` finds 0.726 to 1.316 MHz (doc/crossed.rst). The supply moves the corner by less than 0.3 % in ``make sweep``. The sheet resistance and capacitance corners alone span 1.674 to 1, more than the window's 1.667 to 1, so an RC tuning loop is needed to hold the window over the whole range.
+The tuning loop covers the kit's R and C spread with 3 LSB to spare at the worst ends of the signed-off box (code 3 at slow and 85 C, code 60 at fast and -40 C, tune bench). Untuned, the same corners at the other end of the temperature range left the 0.75 to 1.25 MHz window (0.738 MHz at slow and 85 C, 1.296 MHz at fast and -40 C, before the banks), because the sheet resistance and capacitance corners alone span 1.674 to 1. A process or temperature beyond the box drives the code to an end of the bank, which range reports, and the corner then follows the spread again. The 2 MHz range of later work is not built.
+
+The tuned corner holds to 0.97 to 1.03 MHz only at the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 58 mV at tt, back within 10 mV in a few nanoseconds, while the OTA inputs dip by about 0.11 V and recover in about 0.3 us, because the units that close carry the charge of their idle inner nodes. The signal path should be muted or ignored for 1 us after done.
+
+An off bank unit's inner node rests near ground, and the plates of C2 units follow the stage output. This raises the two-tone IM3 at tt from -85.6 dBc with every unit on (code 63) to -74.7 dBc with every unit off (code 0), -77.8 dBc at the tt code, so low codes (slow process, hot) cost linearity. The im3 row holds with 14.7 dB to spare at the worst code.
 
 The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -46.9 dBc, and IM3 stays below -60 dBc up to 0.9 Vppd a tone (-60.5 dBc), which is the usable output level with little margin. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
 
 The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.2 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
 
-The model predicts the response, the noise and the IM3 at the specified level. Its IM3 comes from each OTA's DC transfer cubic held down by the loop gain at the product, which gives -80 dBc at every corner against -75 dBc on the transistors at slow, so the transistor figure stands for sign-off. Noise figures come from .noise, and the transient runs carry no device noise. The noise row is specified at typical. With high R and C the input noise reaches 44.4 to 45.9 uV at 27 C and 52.1 to 54.1 uV at 85 C in ``make crossed``, because the resistor noise grows with R and the 10 kHz to 1 MHz band runs past the lowered corner.
+The model predicts the response, the noise and the IM3 at the specified level. Its IM3 comes from each OTA's DC transfer cubic held down by the loop gain at the product, which gives -80 dBc at every corner against -75 dBc on the transistors at slow, so the transistor figure stands for sign-off. Noise figures come from .noise, and the transient runs carry no device noise. The noise row is specified at typical. Before the tuning loop, with high R and C, the input noise reached 44.4 to 45.9 uV at 27 C and 52.1 to 54.1 uV at 85 C in ``make crossed``, because the resistor noise grows with R and the 10 kHz to 1 MHz band ran past the lowered corner. The tuned channel holds its corner, and the noise bench has not been rerun at the crossed corners since.
