@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
-BENCHES = ac ota loop cmstart im3 noise offset testmode supply model logic
+BENCHES = ac tune comparator ota loop cmstart im3 noise offset testmode supply model logic
 CROSSED = slow_hot,fast_cold,fast_hot_low,slow_cold_high,slow_fastrc,fast_slowrc,sf_cold,fs_cold
 JOBS ?= 8
 VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
@@ -44,7 +44,7 @@ crossed: gds cosim
 	@mkdir -p build/crossed
 	@signoff sim bench/crossed.toml ota_op --schematic --corner $(CROSSED) -j $(JOBS) > build/crossed/ota_op.log 2>&1; \
 	grep -E 'ota_sat_margin_mv|rror' build/crossed/ota_op.log
-	@for bench in ac ota loop cmstart im3 noise offset testmode supply model; do \
+	@for bench in ac tune ota loop cmstart im3 noise offset testmode supply model; do \
 	  signoff sim bench/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) > build/crossed/$$bench.log 2>&1; \
 	  grep -E '^row|rror' build/crossed/$$bench.log; \
 	done

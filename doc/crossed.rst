@@ -187,11 +187,58 @@ The figures below come from the run after the CMFB change described in doc/failu
      - 53
      - 163
 
+Tuned corner
+------------
+
+After the banks and the tuning loop came in, ``make crossed`` was run again for the ac and tune benches only (``signoff sim bench/crossed.toml ac --samples 0`` and ``signoff sim bench/crossed.toml tune`` at the eight corners). Each corner calibrates at -40, 27 and 85 C and then holds its code. The results of the other benches in the table above come from the run before the banks and have not been repeated.
+
+.. list-table:: Tuned -3 dB frequency at the crossed corners
+   :header-rows: 1
+
+   * - Corner
+     - Code at -40, 27, 85 C
+     - Tuned -3 dB frequency at -40, 27, 85 C (MHz)
+     - Code held, measured at -40 and 85 C (MHz)
+   * - slow_hot
+     - 8, 6, 3
+     - 0.992, 0.985, 0.992
+     - 0.926 to 1.063
+   * - fast_cold
+     - 60, 56, 52
+     - 1.015, 1.013, 1.012
+     - 0.949 to 1.083
+   * - fast_hot_low
+     - 60, 56, 52
+     - 1.014, 1.012, 1.010
+     - 0.947 to 1.081
+   * - slow_cold_high
+     - 8, 6, 3
+     - 0.993, 0.986, 0.993
+     - 0.927 to 1.064
+   * - slow_fastrc
+     - 62, 58, 54
+     - 1.015, 1.013, 1.011
+     - 0.950 to 1.081
+   * - fast_slowrc
+     - 7, 5, 2
+     - 0.990, 0.983, 0.990
+     - 0.924 to 1.062
+   * - sf_cold
+     - 28, 26, 23
+     - 1.009, 0.998, 0.995
+     - 0.944 to 1.065
+   * - fs_cold
+     - 28, 26, 23
+     - 1.010, 0.998, 0.994
+     - 0.942 to 1.066
+
+The tuned corner stays within 0.983 to 1.015 MHz at every crossing, inside the 0.97 to 1.03 MHz row and its 0.98 to 1.02 MHz stretch. The calibration takes 8.89 us and the tuner draws 41 to 92 uA during it and at most 0.24 uA after it (tune bench). The bank's range is nearly used up where transistors and passives are crossed. slow_fastrc at -40 C (ss transistors, low R and C) calibrates to code 62, one LSB from the top, and fast_slowrc at 85 C to code 2. The tune_code_margin row asks for 2 LSB at the signed-off corners, where the least is 3 LSB, so it holds there, but at slow_fastrc and -40 C it would read 1 LSB (doc/failures.rst).
+
 What failed
 -----------
 
-Every row that the specification asks at every corner holds at each crossed corner, except the -3 dB window. The channel reaches 0.738 MHz at ss with high R and C at 85 C and 1.296 MHz at ff with low R and C at -40 C, and 0.726 to 1.316 MHz where transistors and passives are crossed as well. The cause and the three ways worked through are in doc/failures.rst. The f3db_temperature row of signoff/kasbb.toml runs the signed-off corners at both ends of the temperature range in CI, and it stands in signoff/pending until an RC tuning loop exists.
+Before the tuning loop, every row that the specification asks at every corner held at each crossed corner except the -3 dB window, which reached 0.738 MHz at ss with high R and C at 85 C and 1.296 MHz at ff with low R and C at -40 C, and 0.726 to 1.316 MHz where transistors and passives were crossed as well. The tuned corner now holds at every crossing (table above). The bank leaves only 1 LSB at slow_fastrc and -40 C, which is recorded in doc/failures.rst and not mended.
 
 The first run found the CMFB error amplifier pair in triode at fast_hot_low, where the testmode row missed with 184.7 uV. The pair now sits in a well on vdd, and the first-stage loads and the CMFB diodes are low-vt. In the ota_op bench the pair keeps at least 167 mV over its saturation voltage at every crossed corner, and the error amplifier tail, at 53 mV at sf_cold, has the least. The testmode_offset_low_supply row runs that corner in CI.
 
-The noise row is specified at typical only. With high R and C the input noise reaches 52.1 to 54.1 uV at 85 C, because the resistor noise grows with R and the 10 kHz to 1 MHz band runs past the lowered corner, where the input-referred noise rises.
+The noise row is specified at typical only. Before the tuning loop, with high R and C, the input noise reached 52.1 to 54.1 uV at 85 C, because the resistor noise grows with R and the 10 kHz to 1 MHz band ran past the lowered corner. The noise bench has not been rerun at the crossed corners since.

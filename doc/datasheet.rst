@@ -596,15 +596,15 @@ Curves
 
 .. figure:: response.png
 
-   Magnitude response at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 1.000 MHz (make plots, from the ac bench).
+   Magnitude response at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 1.000 MHz (ac bench records of the extracted run, drawn by model/plots.py; make plots reruns the benches).
 
 .. figure:: noise_density.png
 
-   Input-referred noise density at tt, 27 and 85 C, each at its own tuned code (make plots, from the noise bench).
+   Input-referred noise density at tt, 27 and 85 C, each at its own tuned code (noise bench records of the extracted run, drawn by model/plots.py).
 
 .. figure:: im3_spectrum.png
 
-   Output spectrum of the two-tone test at slow and the tuned code, 0.5 Vppd a tone (make plots, from the im3 bench record).
+   Output spectrum of the two-tone test at slow and the tuned code, 0.5 Vppd a tone (im3 bench record of the extracted run, drawn by model/plots.py).
 
 .. figure:: fc_box.png
 

@@ -50,8 +50,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R8
      - The testmode bench drives the multiplexer from ideal sources, so the controller's reset state and edges never reach ngspice.
      - minor for locked rows
-     - The testmode bench runs kasbb_testctl in Icarus through d_cosim (bench/kasbb_cosim.sv, built by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
-     - testmode_offset row (20 samples, 58 uV at tt extracted) and testmode_offset_low_supply row (72 uV at fast on 1.62 V)
+     - The testmode bench runs kasbb_testctl through d_cosim (bench/kasbb_cosim.sv, built with Verilator by make cosim). rst_n, sclk, csn and sdi are PWL sources with 1 ns edges through adc bridges, the frames a5 and a6 set short with stage-1 and then stage-2 observe with exactly four sclk cycles after each, and mode_i drives short, obs1 and obs2 through dac bridges on vdd and the fixture's 1 kohm. The bench prints the times at which the controls change and gives no figure if one is more than 20 ns from its frame's edge.
+     - testmode_offset row (20 samples, 56 uV at tt extracted) and testmode_offset_low_supply row (41 uV at fast on 1.62 V)
    * - R9
      - The series switches conduct through the nfet alone at 0.3 vdd, and their Ron modulation uses most of the IM3 margin at slow.
      - costs margin

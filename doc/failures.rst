@@ -118,3 +118,8 @@ Off bank units raise the two-tone distortion
 --------------------------------------------
 
 With the banks in place the im3 bench gave -77.8 dBc at tt against -85.4 dBc before. At tt the figure is -85.6 dBc at code 63, where every unit is on, and -74.7 dBc at code 0, where every unit is off. An off unit's inner node has no path but its off switch and junction, so it rests near 0.04 V. The plate of a C2 unit is on the stage output, so the inner node follows the output below ground, where the switch starts to conduct into the OTA input. A keeper that held the node at vcm would have to stay far above the unit's reactance down to the lowest tone (about 120 Mohm at 10 kHz for a 131 fF unit), which no device of the kit gives linearly. This is not mended. The row holds with 14.7 dB to spare at the worst code, and at slow the figure (-74.7 dBc) is still set by the output swing as before.
+
+Bank range nearly used up at crossed corners
+--------------------------------------------
+
+With ss transistors and low R and C at -40 C (crossed corner slow_fastrc) the tune bench returns code 62, one LSB from the top of the bank, and with ff transistors and high R and C at 85 C (fast_slowrc) code 2. The signed-off corners need codes 3 to 60. The slow transistors add about two codes against ff at the same R and C, because the replica's driver, switches and comparator are slower. The tuned corner still holds at both crossings (1.015 and 0.990 MHz), but the 2 LSB margin of the tune_code_margin row is not there. This is not mended. The fix worked out on paper is a fixed part of 60 units with the unit at the nominal value over 86, which spans 0.698 to 1.430 and should leave about 2.6 and 3 LSB at these crossings, for steps of 1.16 % instead of 1.11 %.
