@@ -122,4 +122,4 @@ With the banks in place the im3 bench gave -77.8 dBc at tt against -85.4 dBc bef
 Bank range nearly used up at crossed corners
 --------------------------------------------
 
-With ss transistors and low R and C at -40 C (crossed corner slow_fastrc) the tune bench returns code 62, one LSB from the top of the bank, and with ff transistors and high R and C at 85 C (fast_slowrc) code 2. The signed-off corners need codes 3 to 60. The slow transistors add about two codes against ff at the same R and C, because the replica's driver, switches and comparator are slower. The tuned corner still holds at both crossings (1.015 and 0.990 MHz), but the 2 LSB margin of the tune_code_margin row is not there. This is not mended. The fix worked out on paper is a fixed part of 60 units with the unit at the nominal value over 86, which spans 0.698 to 1.430 and should leave about 2.6 and 3 LSB at these crossings, for steps of 1.16 % instead of 1.11 %.
+With ss transistors and low R and C at -40 C (crossed corner slow_fastrc) the tune bench returns code 62, one LSB from the top of the bank, and with ff transistors and high R and C at 85 C (fast_slowrc) code 2. The signed-off corners need codes 3 to 60. ss transistors on the low supply add two codes against ff on the high supply at the same R and C (fast_cold returns 60). The replica's driver, switches and comparator are the parts of the loop that the transistors move, but which of them sets the two codes has not been measured. The tuned corner still holds at both crossings (1.015 and 0.990 MHz), but the 2 LSB margin of the tune_code_margin row is not there. This is not mended. The fix worked out on paper is a fixed part of 60 units with the unit at the nominal value over 86, which spans 0.698 to 1.430 and should leave about 2.6 and 3 LSB at these crossings, for steps of 1.16 % instead of 1.11 %.
