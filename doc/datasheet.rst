@@ -222,7 +222,7 @@ Operating conditions
    * - Output load
      - 2 pF a side, 50 kohm differential
    * - Output level
-     - 0.5 Vppd a tone for the IM3 figure, at most 0.9 Vppd a tone at slow (see Limits of use)
+     - 0.5 Vppd a tone for the IM3 figure, at most 0.75 Vppd a tone at slow (see Limits of use)
 
 Test modes
 ----------
@@ -651,7 +651,7 @@ The tuned corner holds to 0.97 to 1.03 MHz only at the temperature of its calibr
 
 An off bank unit's inner node rests near ground, and the plates of C2 units follow the stage output. This raises the two-tone IM3 at tt from -85.6 dBc with every unit on (code 63) to -74.7 dBc with every unit off (code 0), -77.8 dBc at the tt code, so low codes (slow process, hot) cost linearity. The im3 row holds with 14.7 dB to spare at the worst code.
 
-The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -46.9 dBc, and IM3 stays below -60 dBc up to 0.9 Vppd a tone (-60.5 dBc), which is the usable output level with little margin. The model's cubic does not know the clipping and reads -67.6 dBc at 1.0 Vppd.
+The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow and the tuned code, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -45.9 dBc, 0.9 Vppd a tone gives -56.8 dBc, and IM3 stays below -60 dBc up to 0.75 Vppd a tone (-63.7 dBc), which is the usable output level. Before the banks the limit lay between 0.9 and 1.0 Vppd. The model's cubic does not know the clipping and reads -67.7 dBc at 1.0 Vppd.
 
 The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.2 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
 

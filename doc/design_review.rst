@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R12
      - With the output common mode at 0.3 vdd each output swings down to about 0.24 V at slow at the specified two tones of 0.5 Vppd, and two tones of 1 Vppd drive it to about 0 V, where it clips (IM3 -47 dBc).
      - costs margin
-     - None in the circuit. No row fails. make sweep runs the im3 bench at slow with its tone_scale parameter from 0.25 to 1.0 Vppd a tone. IM3 is -60.5 dBc at 0.9 Vppd and -46.9 dBc at 1.0 Vppd, and the datasheet gives 0.9 Vppd a tone as the usable level at slow.
+     - None in the circuit. No row fails. make sweep runs the im3 bench at slow with its tone_scale parameter from 0.25 to 1.0 Vppd a tone. On the tuned channel IM3 is -63.7 dBc at 0.75 Vppd, -56.8 dBc at 0.9 Vppd and -45.9 dBc at 1.0 Vppd, and the datasheet gives 0.75 Vppd a tone as the usable level at slow (0.9 Vppd before the banks).
      - im3 row at slow, make sweep (doc/sweep.rst), doc/datasheet.rst
    * - R13
      - ff at -40 C with low R and C, and ss at 85 C with high R and C, leave the 0.75 to 1.25 MHz window, because the kit's R and C spread alone (0.758 to 1.269 times) is wider than the window.
