@@ -68,7 +68,7 @@ The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.s
 
 Six planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
 
-`make sweep` runs the model bench, and with it the calibrated channel, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow. `make crossed` runs every channel bench and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. Over the box the tuned corner stays within 0.985 to 1.015 MHz on transistors, and the supply moves it by less than 0.2 %. IM3 reaches -60 dBc at slow between 0.75 and 0.9 Vppd a tone, against 0.9 to 1.0 Vppd before the banks, because the off bank units add distortion (doc/failures.rst).
+`make sweep` runs the model bench, and with it the calibrated channel, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow. `make crossed` runs every channel bench and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. Over the box the tuned corner stays within 0.985 to 1.015 MHz on transistors, and the supply moves it by at most 0.2 %. IM3 reaches -60 dBc at slow between 0.75 and 0.9 Vppd a tone, against 0.9 to 1.0 Vppd before the banks, because the off bank units add distortion (doc/failures.rst).
 
 ## Layout
 
