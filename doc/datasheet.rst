@@ -352,7 +352,7 @@ kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the 
 
 code[5:0] resets to mid-scale (100000) and loads the result only when done rises, so the filter never sees a trial code, at power-up or in a later calibration. done is low from the start of a calibration to its end. range is set with done when the result is 0 or 63. en falls with done, and the replica, the divider and the comparator then draw only leakage.
 
-.. list-table:: Tuning loop (tune bench run by signoff sim at tt, slow and fast, and ac bench of the extracted run)
+.. list-table:: Tuning loop (tune bench run by signoff sim at tt, slow and fast)
    :header-rows: 1
 
    * - Parameter
@@ -379,10 +379,6 @@ code[5:0] resets to mid-scale (100000) and loads the result only when done rises
      - 0.003 uA
      - 0.002 uA
      - 0.22 uA
-   * - Tuned -3 dB frequency at -40, 27 and 85 C
-     - 1.011, 0.999, 0.996 MHz
-     - 0.992, 0.985, 0.992 MHz
-     - 1.015, 1.013, 1.012 MHz
 
 The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K (tt calibrated at 27 C gives 1.033 MHz at -40 C and 0.964 MHz at 85 C). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.926 to 1.083 MHz at every corner (rows f3db_drift_low and f3db_drift_high). To hold 0.97 to 1.03 MHz, the SoC restarts the calibration whenever the temperature has moved by 25 K since the last one, because the calibrated corner lies within 1.5 % of 1.000 MHz at every corner and 25 K add 1.4 %. A restart changes the filter's code once, when done rises.
 
@@ -527,7 +523,7 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
      - 
      - 
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63. The settling figure is the worst of four rail cases, a power-up from 0 V and two code steps from mid-scale to either end of the bank. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 3.96 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63. The settling figure is the worst of four rail cases, a power-up from 0 V and two code steps from mid-scale to either end of the bank. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 4.1 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
 .. list-table:: Differential input impedance and attenuation (ac bench of the extracted run, tuned code)
    :header-rows: 1

@@ -8,8 +8,8 @@
 xfixed switched plate sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} m={fixed} mult={fixed}
 
 * binary bits, one switch per unit
-* an off unit keeps its dc path through its own off switch to the switched side at vcm, so it
-* needs no pull-down, which would load the inner node in ac
+* an off unit's inner node is held only by its off switch and junction and rests near ground;
+* a pull-down would load it in ac, but its swing below ground adds distortion at low codes
 xunit0 inner0 plate sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} m=1 mult=1
 xunit1 inner1 plate sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} m=2 mult=2
 xunit2 inner2 plate sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} m=4 mult=4

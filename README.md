@@ -52,7 +52,7 @@ The tuning loop has rows of the project's own in signoff/kasbb.toml, judged in t
 | tune_time, rst_n to done | 10 us | 8.89 us | tune |
 | comparator_offset, sigma of 30 samples at tt | 1.5 mV | 1.21 mV | comparator |
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63, the two ends of the bank. The settling figure is the worst of four rail cases, a power-up from 0 V and two steps of the code from mid-scale to either end while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim, and the testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 1.040 MHz at tt, 3.96 % off, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. The off bank units raise the IM3 at tt from -85.4 dBc of the fixed capacitors to -77.8 dBc (doc/failures.rst).
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63, the two ends of the bank. The settling figure is the worst of four rail cases, a power-up from 0 V and two steps of the code from mid-scale to either end while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim, and the testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 1.040 MHz at tt, 4.1 % above the transistors, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. The off bank units raise the IM3 at tt from -85.4 dBc of the fixed capacitors to -77.8 dBc (doc/failures.rst).
 
 The two controllers are judged apart from the analog corners, in the extracted run:
 
