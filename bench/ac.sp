@@ -2,7 +2,7 @@ kasbb channel ac response at the tuned code
 .include bench/fixture.spice
 .include bench/calibration.spice
 .options klu
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 
 vsigp sigp scm dc 0 ac 0.5
 vsign sign scm dc 0 ac -0.5

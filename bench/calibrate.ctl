@@ -1,7 +1,7 @@
 *ng_script
 * d_cosim runs only in the first analysis of a run, so the calibration comes first
 * and no operating point precedes it
-optran 1 1 1 0 1u 0
+optran 1 0 1 0 1u 0
 save rst_n done code0 code1 code2 code3 code4 code5 i(vtune)
 
 * bypass skips the devices that sit still, which is most of a channel in the same deck

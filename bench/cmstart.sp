@@ -1,6 +1,6 @@
 kasbb common-mode start-up from either rail and from power-up, and recovery from a bank code step
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 .csparam supply = {vdd}
 
 vsigp sigp scm 0

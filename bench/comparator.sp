@@ -20,7 +20,7 @@ ren en_drv en 1k
 
 .control
 * no transient fallback, so an operating point that does not converge voids the run
-optran 1 1 1 0 1u 0
+optran 1 0 1 0 1u 0
 
 * the latch regenerates faster than the default step control follows and can then settle
 * the wrong way, so trtol is 1 here as in every deck with xspice parts

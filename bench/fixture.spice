@@ -30,6 +30,10 @@ rcode3 code3_drv c3 1k
 rcode4 code4_drv c4 1k
 rcode5 code5_drv c5 1k
 
+* 1 mhz range
+vwide wide_drv 0 0
+rwide wide_drv wide 1k
+
 * adc load and tester
 cloadp outp 0 2p
 cloadn outn 0 2p

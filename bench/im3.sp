@@ -2,7 +2,7 @@ kasbb two-tone intermodulation at the tuned code
 .include bench/fixture.spice
 .include bench/calibration.spice
 .options klu
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 
 * 62.5 mv differential a tone at the input, 0.5 vppd a tone at the output
 * tone_scale raises both tones together for the swing sweep of make sweep

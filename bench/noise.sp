@@ -1,7 +1,7 @@
 kasbb channel input-referred noise at the tuned code
 .include bench/fixture.spice
 .include bench/calibration.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 
 * one floating source sets the differential input, so .noise refers to it
 vsig sigp sign dc 0 ac 1

@@ -1,6 +1,6 @@
 kasbb input offset
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 * banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 
 vsigp sigp scm dc 0
@@ -11,7 +11,7 @@ vobs2 obs2_drv 0 0
 
 .control
 * no transient fallback, so an operating point that does not converge voids the run
-optran 1 1 1 0 1u 0
+optran 1 0 1 0 1u 0
 
 * zero input
 op

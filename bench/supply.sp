@@ -1,6 +1,6 @@
 kasbb channel supply current
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 * banks at mid-scale from the fixture, since the code switches no dc current
 
 vsigp sigp scm 0

@@ -1,6 +1,6 @@
 kasbb test mode offset
 .include bench/fixture.spice
-xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 vdd 0 kasbb_channel
+xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 * banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 
 vsigp sigp scm dc 0
@@ -69,7 +69,7 @@ abridge_out [d_short d_obs1 d_obs2] [short_drv obs1_drv obs2_drv] to_level
 
 .control
 * no transient fallback, so an operating point that does not converge voids the run
-optran 1 1 1 0 1u 0
+optran 1 0 1 0 1u 0
 
 save xdut.s1p xdut.s1n outp outn testp testn short obs1 obs2
 tran 1n 30u 0 10n

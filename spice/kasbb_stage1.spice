@@ -1,10 +1,22 @@
-.subckt kasbb_stage1 inp inn outp outn vcm ib c0 c1 c2 c3 c4 c5 vdd vss
-xrc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss kasbb_stage1_rc
+.subckt kasbb_stage1 inp inn outp outn vcm ib
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vdd vss
+xrc inp inn sb sa outp outn
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_stage1_rc
 xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
 .ends kasbb_stage1
 
 * the loop testbench opens the loop between this network and the ota
-.subckt kasbb_stage1_rc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss
+.subckt kasbb_stage1_rc inp inn sb sa outp outn
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss
 
 * r1 2.92 k, the 50 ohm source and the 34 ohm series switch make up 3.0 k
 xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=11.45
@@ -18,21 +30,37 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=9.21
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=9.21
 
-* banks of 64 + code units, 0.711 to 1.411 of nominal, nominal at code 26
+* banks of 60 + code units, 0.698 to 1.430 of nominal, nominal at code 26
 * nominal sits 4.0 % under the ideal values for 1.000 mhz, which the ota bandwidth takes back
 * switch ron c at slow is a tenth of 1/(2 pi gbw), gbw up to 81 mhz
 
 * c1 floating, 34.5 pf nominal as two halves, each half switched at the other's plate
-* unit 191.7 ff, switch 2.5 um
-xc1a xa xb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.64 cap_l=9.64 switch_w=2.5
-xc1b xb xa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.64 cap_l=9.64 switch_w=2.5
+* units 96.3 ff (a) and 104.3 ff (b), switches 1.26 and 1.36 um
+xc1a xa xb
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=6.79 a_l=6.79 b_w=7.07 b_l=7.07 switch_a=1.26 switch_b=1.36
+xc1b xb xa
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=6.79 a_l=6.79 b_w=7.07 b_l=7.07 switch_a=1.26 switch_b=1.36
 
 * c2 11.8 pf nominal, plate on the output, switched at the ota input
-* unit 131.1 ff, switch 1.7 um
-xc2a outn sa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=7.95 cap_l=7.94 switch_w=1.7
-xc2b outp sb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=7.95 cap_l=7.94 switch_w=1.7
+* units 65.9 ff (a) and 71.3 ff (b), switches 0.85 and 0.93 um
+xc2a outn sa
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=5.59 a_l=5.59 b_w=5.82 b_l=5.82 switch_a=0.85 switch_b=0.93
+xc2b outp sb
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=5.59 a_l=5.59 b_w=5.82 b_l=5.82 switch_a=0.85 switch_b=0.93
 
-* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 127 units
+* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 123 units
 cwxa xa vss 210f
 cwxb xb vss 210f
 cwsa sa vss 25f

@@ -1,10 +1,22 @@
-.subckt kasbb_stage2 inp inn outp outn vcm ib c0 c1 c2 c3 c4 c5 vdd vss
-xrc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss kasbb_stage2_rc
+.subckt kasbb_stage2 inp inn outp outn vcm ib
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vdd vss
+xrc inp inn sb sa outp outn
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_stage2_rc
 xota sb sa outn outp outn outp vcm ib vdd vss kasbb_ota
 .ends kasbb_stage2
 
 * the loop testbench opens the loop between this network and the ota
-.subckt kasbb_stage2_rc inp inn sb sa outp outn c0 c1 c2 c3 c4 c5 vss
+.subckt kasbb_stage2_rc inp inn sb sa outp outn
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss
 
 * r1 12 k, unity gain
 xr1a inp xa vss sky130_fd_pr__res_high_po w=1.41 l=50.9
@@ -18,21 +30,37 @@ xr2b xb outp vss sky130_fd_pr__res_high_po w=1.41 l=50.9
 xr3a xa sa vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 xr3b xb sb vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
-* banks of 64 + code units, 0.711 to 1.411 of nominal, nominal at code 26
+* banks of 60 + code units, 0.698 to 1.430 of nominal, nominal at code 26
 * nominal sits 4.0 % under the ideal values for 1.000 mhz, which the ota bandwidth takes back
 * switch ron c at slow is a tenth of 1/(2 pi gbw), gbw up to 81 mhz
 
 * c1 floating, 33.3 pf nominal as two halves, each half switched at the other's plate
-* unit 184.9 ff, switch 2.4 um
-xc1a xa xb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.47 cap_l=9.46 switch_w=2.4
-xc1b xb xa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=9.47 cap_l=9.46 switch_w=2.4
+* units 92.9 ff (a) and 100.6 ff (b), switches 1.21 and 1.31 um
+xc1a xa xb
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=6.67 a_l=6.66 b_w=6.94 b_l=6.94 switch_a=1.21 switch_b=1.31
+xc1b xb xa
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=6.67 a_l=6.66 b_w=6.94 b_l=6.94 switch_a=1.21 switch_b=1.31
 
 * c2 4.88 pf nominal, plate on the output, switched at the ota input
-* unit 54.2 ff, switch 0.7 um
-xc2a outn sa c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=5.06 cap_l=5.05 switch_w=0.7
-xc2b outp sb c0 c1 c2 c3 c4 c5 vss kasbb_bank cap_w=5.06 cap_l=5.05 switch_w=0.7
+* units 27.2 ff (a) and 29.5 ff (b), switches 0.42 um, the kit's least width
+xc2a outn sa
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=3.54 a_l=3.54 b_w=3.69 b_l=3.69 switch_a=0.42 switch_b=0.42
+xc2b outp sb
++ a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
++ b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
++ bfixed bfixed_off
++ vss kasbb_bank a_w=3.54 a_l=3.54 b_w=3.69 b_l=3.69 switch_a=0.42 switch_b=0.42
 
-* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 127 units
+* wire and bottom plate loads of the full banks, metal3 at 12 af/um2 under 123 units
 cwxa xa vss 210f
 cwxb xb vss 210f
 cwsa sa vss 25f

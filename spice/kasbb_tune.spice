@@ -38,10 +38,30 @@ xr_replica10 strip9 strip10 vss sky130_fd_pr__res_high_po w=1.41 l={strip_l}
 xr_replica11 strip10 replica vss sky130_fd_pr__res_high_po w=1.41 l={strip_l}
 
 * replica capacitor
-* unit and switch of the stage-1 c1 half, 63 fixed units
-* the comparator input and its kick on the threshold add 0.55 unit at tt (0.44 at ss, 0.68 at ff)
-* and take the place of the half unit that makes the result the nearest code
-xbank replica vss t0 t1 t2 t3 t4 t5 vss kasbb_bank cap_w=9.64 cap_l=9.64 switch_w=2.5 fixed=63
+* a and b units and switches of the stage-1 c1 half, 59 fixed units of each, b always on as in
+* the 1 mhz range
+* the comparator input and its kick on the threshold take the place of the half unit that makes
+* the result the nearest code
+xbank replica vss
++ t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
++ t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
++ vdd vss vss kasbb_bank a_w=6.79 a_l=6.79 b_w=7.07 b_l=7.07 switch_a=1.26 switch_b=1.36 fixed_a=59 fixed_b=59
+* bottom plate and route, as the stage networks carry them
+cw_replica replica vss 150f
+
+* trial inversions for the units' second switches
+xn_t0_off t0_off t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_t0_off t0_off t0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_t1_off t1_off t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_t1_off t1_off t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_t2_off t2_off t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_t2_off t2_off t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_t3_off t3_off t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_t3_off t3_off t3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_t4_off t4_off t4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_t4_off t4_off t4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_t5_off t5_off t5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_t5_off t5_off t5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * discharge switch
 * 4 um, ron near 200 ohm, empties 24 pf in 5 ns against the 250 ns wait
