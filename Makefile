@@ -1,8 +1,11 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
-BENCHES = ac tune comparator ota loop cmstart im3 noise offset testmode supply model logic
+BENCHES = ac range tune comparator ota loop cmstart im3 noise offset testmode supply model logic
 CROSSED = slow_hot,fast_cold,fast_hot_low,slow_cold_high,slow_fastrc,fast_slowrc,sf_cold,fs_cold
+# make crossed CROSSED_BENCHES="ac tune" CROSSED_SAMPLES="--samples 0" reruns the tuned corner alone
+CROSSED_BENCHES = ac tune ota loop cmstart im3 noise offset testmode supply model
+CROSSED_SAMPLES =
 JOBS ?= 8
 VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
@@ -24,13 +27,11 @@ cosim:
 picture: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/kasbb_ota.gds doc/kasbb_ota_layout.png
 
+# benches side by side under one cap of JOBS cores, each in build/run/BENCH, with a line as each
+# one ends, then the table at tt from short mismatch counts
 run: gds cosim
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/run.$$bench.log 2>&1 || { cat build/run.$$bench.log; exit 1; }; \
-	done
-	@head -2 build/signoff/kasbb.sim.ac/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/kasbb.sim.$$bench/spec/table.md; done
+	@rm -rf build/run
+	@$(PYTHON) bench/typical.py --cores $(JOBS) $(BENCHES)
 
 op:
 	@mkdir -p build
@@ -44,8 +45,9 @@ crossed: gds cosim
 	@mkdir -p build/crossed
 	@signoff sim bench/crossed.toml ota_op --schematic --corner $(CROSSED) -j $(JOBS) > build/crossed/ota_op.log 2>&1; \
 	grep -E 'ota_sat_margin_mv|rror' build/crossed/ota_op.log
-	@for bench in ac tune ota loop cmstart im3 noise offset testmode supply model; do \
-	  signoff sim bench/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) > build/crossed/$$bench.log 2>&1; \
+	@for bench in $(CROSSED_BENCHES); do \
+	  signoff sim bench/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) $(CROSSED_SAMPLES) --out build/crossed/$$bench \
+	    > build/crossed/$$bench.log 2>&1; \
 	  grep -E '^row|rror' build/crossed/$$bench.log; \
 	done
 

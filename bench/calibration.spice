@@ -1,6 +1,5 @@
-* tuning loop of the i/q pair, its replica on its own supply for its current
-vtune vdd_tune 0 {vdd}
-xtune charge latch en trial0 trial1 trial2 trial3 trial4 trial5 cmp vdd_tune 0 kasbb_tune
+* tuning loop of the i/q pair
+.include bench/replica.spice
 
 * 16 mhz reference through 1 kohm, reset from 20 ns to 1 us
 * the logic runs in verilator, which applies an asynchronous reset only on its falling edge

@@ -1,4 +1,4 @@
-kasbb common-mode start-up from either rail and from power-up, and recovery from a bank code step
+kasbb common-mode start-up from either rail and from power-up, and recovery from a bank code step or a range change
 .include bench/fixture.spice
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 .csparam supply = {vdd}
@@ -10,14 +10,15 @@ vobs1 obs1_drv 0 0
 vobs2 obs2_drv 0 0
 
 * one stage starts at a rail and the other at 0.3 vdd, or both start at 0 v,
-* or both start settled and the bank code steps from mid-scale to either end
+* or both start settled and the bank code steps from mid-scale to either end,
+* or the range changes at mid-scale
 .param start1=0 start2=0
 .ic v(xdut.s1p)={start1*vdd} v(xdut.s1n)={start1*vdd} v(outp)={start2*vdd} v(outn)={start2*vdd}
 
 .control
 let settle_worst = 0
 let vcm_startup_us = 0
-foreach case 1 2 3 4 5 6 7
+foreach case 1 2 3 4 5 6 7 8 9
   if $case = 1
     alterparam start1 = 1
     alterparam start2 = 0.3
@@ -50,16 +51,25 @@ foreach case 1 2 3 4 5 6 7
     tran 5n $&stop
   end
   if $case > 5
-    * all six gates step together, case 6 to code 0 and case 7 to code 63
-    * units that close in case 7 rest near ground, so their charge kicks the switched nodes
     let origin = 2u
     let stop = 12u
     let edge_end = origin + 1n
+  end
+  if $case = 6 | $case = 7
+    * all six gates step together, case 6 to code 0 and case 7 to code 63
+    * units that close in case 7 sit at their plate's level, so their charge kicks the switched nodes
     let level_end = supply*($case eq 7)
     foreach bit 0 1 2 3 4 5
       let level_mid = supply*($bit eq 5)
       alter @vcode{$bit}[pwl] = [ 0 $&level_mid $&origin $&level_mid $&edge_end $&level_end ]
     end
+    tran 5n $&stop
+  end
+  if $case > 7
+    * wide rises in case 8 and falls in case 9, which reconnects b's fixed part and its set bits
+    let level_start = supply*($case eq 9)
+    let level_end = supply*($case eq 8)
+    alter @vwide[pwl] = [ 0 $&level_start $&origin $&level_start $&edge_end $&level_end ]
     tran 5n $&stop
   end
   if $case = 5
@@ -104,7 +114,7 @@ foreach case 1 2 3 4 5 6 7
   echo "case $case starts $&start_err v away"
   if $case > 5
     let peak_err = vecmax(err_after)
-    echo "case $case steps the code and peaks $&peak_err v away"
+    echo "case $case steps the code or the range and peaks $&peak_err v away"
   end
 
   let window_us = (stop - origin)*1e6

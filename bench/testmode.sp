@@ -1,5 +1,6 @@
 kasbb test mode offset
 .include bench/fixture.spice
+.options klu
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 * banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 
@@ -72,7 +73,9 @@ abridge_out [d_short d_obs1 d_obs2] [short_drv obs1_drv obs2_drv] to_level
 optran 1 0 1 0 1u 0
 
 save xdut.s1p xdut.s1n outp outn testp testn short obs1 obs2
-tran 1n 30u 0 10n
+* every edge of the frames and of the mode lines is a breakpoint of its own, so a max step of
+* 100 ns keeps the edges and the window averages of 10 ns with a third of the time points
+tran 1n 30u 0 100n
 
 let s1_uv = (v(xdut.s1p)-v(xdut.s1n))*1e6
 let s2_uv = (v(outp)-v(outn))*1e6

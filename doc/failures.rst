@@ -123,3 +123,13 @@ Bank range nearly used up at crossed corners
 --------------------------------------------
 
 With ss transistors and low R and C at -40 C (crossed corner slow_fastrc) the tune bench returns code 62, one LSB from the top of the bank, and with ff transistors and high R and C at 85 C (fast_slowrc) code 2. The signed-off corners need codes 3 to 60. ss transistors on the low supply add two codes against ff on the high supply at the same R and C (fast_cold returns 60). The replica's driver, switches and comparator are the parts of the loop that the transistors move, but which of them sets the two codes has not been measured. The tuned corner still holds at both crossings (1.015 and 0.990 MHz), but the 2 LSB margin of the tune_code_margin row is not there. This is not mended. The fix worked out on paper is a fixed part of 60 units with the unit at the nominal value over 86, which spans 0.698 to 1.430 and should leave about 2.6 and 3 LSB at these crossings, for steps of 1.16 % instead of 1.11 %.
+
+Every operating point fell back to gmin stepping
+------------------------------------------------
+
+Every operating point of the channel failed its direct Newton iteration and dynamic gmin stepping and then converged by true gmin stepping, about 5 s each, and an ac run spent about a third of its time there. The two-way switches gave every off unit's inner node a DC path, but the channel at mid-scale still failed in the same way, and the extracted OTA alone does too (its DC transfer sweep needs gmin stepping at every point). Operating points now go straight to source stepping (``optran 1 0 1 0 1u 0`` in the decks and ``gminsteps=0`` for the rest), which reaches the same point within the solver's tolerance in about 1 s at tt (mismatch sample 1 of the offset bench reads -1.34 mV against -1.28 mV by gmin stepping). A run in which source stepping fails is void, as before.
+
+Bank range still short with 60 fixed units
+------------------------------------------
+
+The fixed part of 60 units with the unit at the nominal value over 86, worked out on paper in the note above, was built together with the two-way switches, the replica's route and bottom-plate load and the re-centred replica. The tune bench then returned code 63 at slow_fastrc and -40 C, no margin at all, because the filter itself needs about 63.5 codes there (1.0045 MHz at code 63 in a fixed-code AC run) while fast_slowrc at 85 C needs about 2.5. That spread of 61 codes does not fit between codes 2 and 61. The bank is now 57 fixed units with the unit at the nominal value over 82, which spans 0.695 to 1.463 at steps of 1.22 %, and the tune bench gives code 60 at slow_fastrc and -40 C and code 2 at fast_slowrc and 85 C. The replica keeps its offsets of two A units and one B unit below the filter's fixed part.

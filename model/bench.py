@@ -1,30 +1,28 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+from command_bench import (GMIN_STEPPING, SOURCE_STEPPING, BenchError, calibrate, environment,  # noqa: E402
+                           require, run, run_at_code, run_deck, signoff_files)
 from kasbb_model import Channel, ModelError, Ota, Stage, cubic_fit, ideal_ota, noise_fit, open_loop_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 STAGES = {"stage1": ROOT / "spice" / "kasbb_stage1.spice", "stage2": ROOT / "spice" / "kasbb_stage2.spice"}
-SPICE_INIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-RUN_LIMIT = 1800
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
-FATAL = ("simulation interrupted", "no simulations run", "doanalyses", "singular matrix", "timestep too small",
-         "measure failed", "fatal")
 SWING_SPAN = 0.5
 RC_TEST_VOLTS = 0.05
 RC_TEST_HZ = 1e6
 BANK_MODEL = "kasbb_bank"
-BANK_GATES = 6
+BITS = 6
+# the bank's gate lines in port order, as kasbb_range drives them
+BANK_GATES = ([f"a{bit}" for bit in range(BITS)] + [f"a{bit}_off" for bit in range(BITS)]
+              + [f"b{bit}" for bit in range(BITS)] + [f"b{bit}_off" for bit in range(BITS)] + ["bfixed", "bfixed_off"])
 
 # each stage's half circuit, by the instance names of both halves
 ROLES = {
@@ -38,30 +36,18 @@ ROLES = {
 }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set; run the model through signoff")
-    return value
-
-
-def read_figures(text, source):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise ModelError(f"{source}: {match.group(1)} is not finite")
-            figures[match.group(1)] = value
-    return figures
-
-
-def require(figures, names, source):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{source}: no value for {', '.join(missing)}")
-    return [figures[name] for name in names]
+def logical_lines(lines):
+    # continuation lines joined to the line that they continue, numbered by its first line
+    joined, last = [], None
+    for number, line in enumerate(lines, start=1):
+        stripped = line.strip()
+        if stripped.startswith("+") and last is not None:
+            last[1] += " " + stripped[1:]
+            continue
+        joined.append([number, line])
+        if stripped and not stripped.startswith("*"):
+            last = joined[-1]
+    return joined
 
 
 def subcircuit_elements(path, name):
@@ -71,7 +57,7 @@ def subcircuit_elements(path, name):
         raise ModelError(f"cannot read {path}: {error.strerror}")
     elements = {}
     inside = False
-    for number, line in enumerate(lines, start=1):
+    for number, line in logical_lines(lines):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -91,7 +77,7 @@ def subcircuit_elements(path, name):
                 elements[fields[0]] = ("resistor", model, parameters)
             elif "cap_mim" in model and len(plain) == 4:
                 elements[fields[0]] = ("capacitor", model, parameters)
-            elif model == BANK_MODEL and len(plain) == 4 + BANK_GATES + 1:
+            elif model == BANK_MODEL and plain[3:-2] == BANK_GATES:
                 elements[fields[0]] = ("bank", model, parameters)
             else:
                 raise ModelError(f"{path} line {number}: unexpected element {fields[0]} ({model})")
@@ -102,18 +88,29 @@ def subcircuit_elements(path, name):
     raise ModelError(f"{path}: subcircuit {name} not found or not closed by .ends")
 
 
+def gate_levels(code):
+    # bank gates in the 1 mhz range at the tuned code, as kasbb_range sets them with wide low:
+    # a and b bits follow the code, c0 the least significant bit, and b's fixed part is on
+    if not 0 <= code < 2 ** BITS or code != int(code):
+        raise ModelError(f"bank code {code} is not an integer from 0 to {2 ** BITS - 1}")
+    levels = {"bfixed": 1, "bfixed_off": 0}
+    for bit in range(BITS):
+        level = (int(code) >> bit) & 1
+        for half in "ab":
+            levels[f"{half}{bit}"] = level
+            levels[f"{half}{bit}_off"] = 1 - level
+    return [levels[gate] for gate in BANK_GATES]
+
+
 def gate_sources(code):
-    # bank gates at the tuned code, c0 the least significant bit
-    if not 0 <= code < 2 ** BANK_GATES or code != int(code):
-        raise ModelError(f"bank code {code} is not an integer from 0 to {2 ** BANK_GATES - 1}")
-    return [f"vgate{bit} gate{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(BANK_GATES)]
+    return [f"vgate_{gate} gate_{gate} 0 {{{level}*vdd}}" for gate, level in zip(BANK_GATES, gate_levels(code))]
 
 
 def rc_elements(stage, elements):
     # every element alone between sources: a resistor from its dc current, a capacitor or a
     # bank from its admittance, the bank with its gates at the tuned code
     lines, dc_measures, ac_measures = [], [], []
-    gates = " ".join(f"gate{bit}" for bit in range(BANK_GATES))
+    gates = " ".join(f"gate_{gate}" for gate in BANK_GATES)
     for name, (kind, model, parameters) in elements.items():
         node = f"{stage}_{name}"
         if kind == "resistor":
@@ -152,57 +149,12 @@ def write_rc_deck(directory, header, netlist, code):
         deck += lines
         dc_measures += dc_lines
         ac_measures += ac_lines
-    deck += [".control", "op"] + dc_measures + [f"ac lin 1 {RC_TEST_HZ:g} {RC_TEST_HZ:g}"] + ac_measures
+    deck += [".control", f"optran {SOURCE_STEPPING}", "op"] + dc_measures
+    deck += [f"ac lin 1 {RC_TEST_HZ:g} {RC_TEST_HZ:g}"] + ac_measures
     deck += [".endc", ".end"]
     path = directory / "rc.sp"
     path.write_text("\n".join(deck) + "\n")
     return path
-
-
-def expanded(lines):
-    # the project's includes are read in here, because ngspice leaves $ROOT in them as it is
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
-            path = ROOT / fields[1]
-            try:
-                text = path.read_text()
-            except OSError as error:
-                raise ModelError(f"cannot read {path}: {error.strerror}")
-            yield from expanded(text.replace("$ROOT", str(ROOT)).splitlines())
-        else:
-            yield line
-
-
-def write_deck(directory, name, header, netlist):
-    source = DECKS / f"{name}.sp"
-    try:
-        lines = source.read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {source}: {error.strerror}")
-    includes = [f".include {header}", f".include {netlist}"]
-    path = directory / f"{name}.sp"
-    path.write_text("\n".join(lines[:1] + includes + list(expanded(lines[1:]))) + "\n")
-    return path
-
-
-def run(deck):
-    log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                                timeout=RUN_LIMIT)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name}: ngspice did not finish within {RUN_LIMIT} s")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or any(sign in lowered for sign in FATAL):
-            raise ModelError(f"{deck.name}: {line.strip()} (see {log})")
-    return read_figures(result.stdout, deck.name)
 
 
 def read_transfer(path):
@@ -249,31 +201,29 @@ def stage_from(values, stage, ota, series=0.0):
                  c_inner=half(values, stage, "c_inner"), ota=ota)
 
 
+def block_deck(directory, name, header, netlist, homotopies=(SOURCE_STEPPING, GMIN_STEPPING)):
+    return run_deck(DECKS / f"{name}.sp", directory / f"{name}.sp", header, netlist, homotopies=homotopies)
+
+
 def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    directory = Path(environment("SIGNOFF_DIR"))
+    header, netlist, directory = signoff_files()
     try:
         temperature = float(environment("SIGNOFF_TEMP"))
     except ValueError:
         raise ModelError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}, not a number")
-    for path in (header, netlist):
-        if not Path(path).is_file() or Path(path).stat().st_size == 0:
-            raise ModelError(f"{path} is missing or empty")
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(SPICE_INIT)
     transfer_file = directory / "dc_transfer.txt"
     transfer_file.unlink(missing_ok=True)
 
-    # the transistors at this corner, calibrated first, so the channel runs at its tuned code
-    channel_figures = run(write_deck(directory, "channel", header, netlist))
-    code, transistor_f3db = require(channel_figures, ["code", "f3db_hz"], "channel.sp")
+    # the tuner alone, then the transistors of the channel at its code in the 1 mhz range
+    code = calibrate(directory, header, netlist)
+    (transistor_f3db,) = run_at_code(DECKS / "channel.sp", directory, header, netlist, code).values()
 
     # block runs at this corner, the banks at the same code
-    ota_figures = run(write_deck(directory, "ota", header, netlist))
-    run(write_deck(directory, "ota_transfer", header, netlist))
+    # source stepping alone loses the open-loop ota in most mismatch samples
+    ota_figures = block_deck(directory, "ota", header, netlist, homotopies=(GMIN_STEPPING,))
+    block_deck(directory, "ota_transfer", header, netlist)
     ota = ota_from(ota_figures, read_transfer(transfer_file))
-    mux_figures = run(write_deck(directory, "mux", header, netlist))
+    mux_figures = block_deck(directory, "mux", header, netlist)
     (switch,) = require(mux_figures, ["switch_ohm"], "mux.sp")
     rc_figures = run(write_rc_deck(directory, header, netlist, code))
     for stage in STAGES:
@@ -315,6 +265,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except ModelError as error:
+    except (ModelError, BenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,9 +2,9 @@
 + a0 a1 a2 a3 a4 a5 a0_off a1_off a2_off a3_off a4_off a5_off
 + b0 b1 b2 b3 b4 b5 b0_off b1_off b2_off b3_off b4_off b5_off
 + bfixed bfixed_off vss
-+ a_w=6.79 a_l=6.79 b_w=7.07 b_l=7.07 switch_a=1.26 switch_b=1.36 fixed_a=60 fixed_b=60
++ a_w=6.93 a_l=6.93 b_w=7.27 b_l=7.27 switch_a=1.31 switch_b=1.43 fixed_a=57 fixed_b=57
 
-* every unit has a 0.48 (a) and a 0.52 (b) part, so switching b off leaves 0.48 of the capacitor
+* every unit has an a part and a b part, so switching b off leaves a's share of the capacitor
 * the bottom plate faces the driven side, the top plate the switch
 * m copies a unit, mult scales its mismatch to the copies' whole area
 * each unit's second switch ties its inner node to its own plate while the unit is off, so an off

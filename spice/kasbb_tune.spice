@@ -1,10 +1,10 @@
-.subckt kasbb_tune charge latch en t0 t1 t2 t3 t4 t5 cmp vdd vss centring=1.00175
+.subckt kasbb_tune charge latch en t0 t1 t2 t3 t4 t5 cmp vdd vss centring=0.9805
 
 * replica strip length
-* 1.205 um of body matches one head, and centring scales the whole replica resistance
-* (83.1 kohm at 1.0, with the decision between codes 26 and 27 at tt)
-* centring sits midway between the values at which slow, 85 c and fast, -40 c change code
-* (1.0015 and 1.002), which leaves the tuned corner most room at the extreme corners
+* 1.205 um of body matches one head, and centring scales the whole replica resistance (83.1 kohm
+* at 1.0)
+* at 0.9805 tt decides code 25, where the filter reads 0.998 mhz, and the nine corner and
+* temperature points read 0.997 to 1.008 mhz at their codes
 .param strip_l = {centring*32.749-1.205}
 
 * control buffers
@@ -38,18 +38,21 @@ xr_replica10 strip9 strip10 vss sky130_fd_pr__res_high_po w=1.41 l={strip_l}
 xr_replica11 strip10 replica vss sky130_fd_pr__res_high_po w=1.41 l={strip_l}
 
 * replica capacitor
-* a and b units and switches of the stage-1 c1 half, 59 fixed units of each, b always on as in
-* the 1 mhz range
-* the comparator input and its kick on the threshold take the place of the half unit that makes
-* the result the nearest code
+* a and b units and switches of the stage-1 c1 half, b fixed part on as in the 1 mhz range
+* 55 a and 56 b fixed units against the filter's 57 and 57 absorb the strip, load and comparator
+* input, and tilt the tuned corner up by about 0.3 % from the lowest codes to the highest, which
+* keeps the crossed extremes 2 lsb or more from either end (codes 2 to 60)
+* off switches and second switches leak at most 4.2 na at ff and 85 c (code 0), 0.03 % of the
+* charging current at the threshold
 xbank replica vss
 + t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
 + t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
-+ vdd vss vss kasbb_bank a_w=6.79 a_l=6.79 b_w=7.07 b_l=7.07 switch_a=1.26 switch_b=1.36 fixed_a=59 fixed_b=59
-* bottom plate and route, as the stage networks carry them
++ vdd vss vss kasbb_bank a_w=6.93 a_l=6.93 b_w=7.27 b_l=7.27 switch_a=1.31 switch_b=1.43 fixed_a=55 fixed_b=56
+* bottom plates, metal3 at 12 af/um2 under 118 a units of 50.1 um2 and 119 b units of 55.1 um2
 cw_replica replica vss 150f
 
-* trial inversions for the units' second switches
+* second switch gates
+* 2 um for bits 4 and 5, which drive 32 and 64 keep gates
 xn_t0_off t0_off t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_t0_off t0_off t0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_t1_off t1_off t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,7 +72,9 @@ xn_discharge replica charge_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 
 
 * threshold divider
 * 3 um strips, 0.35 mv sigma at the tap from body and heads, 16 ua while en is high
-* switches of near equal ron hold the tap within 0.13 mv of vdd/2 at every corner
+* switches of near equal ron hold the tap within 0.13 mv of vdd/2 at rest
+* at the latch edge, with the replica crossing it, the tap sits 0.4 to 1.6 mv above vdd/2 over the
+* corners, under a quarter of an lsb, which the centring takes in
 xp_divider divider_top en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xr_upper1 divider_top upper1 vss sky130_fd_pr__res_high_po w=3 l=125
 xr_upper2 upper1 upper2 vss sky130_fd_pr__res_high_po w=3 l=125

@@ -216,24 +216,6 @@ def test_open_loop_fit_recovers_poles_and_zero():
 
 # reading the block runs
 
-def test_figures_are_read_by_name():
-    text = "noise\nswitch_ohm = 34.26\nstage1.xr1a = 2.95E+03\nota_ugf_hz = 5.55066E+07\n"
-    figures = bench.read_figures(text, "deck")
-    assert figures == {"switch_ohm": 34.26, "stage1.xr1a": 2950.0, "ota_ugf_hz": 5.55066e7}
-    assert bench.require(figures, ["ota_ugf_hz", "switch_ohm"], "deck") == [5.55066e7, 34.26]
-
-
-def test_missing_parameter_fails():
-    figures = bench.read_figures("switch_ohm = 34\n", "mux.sp")
-    with pytest.raises(ModelError, match="mux.sp: no value for ota_ugf_hz"):
-        bench.require(figures, ["switch_ohm", "ota_ugf_hz"], "mux.sp")
-
-
-def test_garbled_value_is_not_read():
-    figures = bench.read_figures("switch_ohm = 3x4\nota_gain_db = nan\n", "deck")
-    assert figures == {}
-
-
 def test_stage_network_is_read_by_instance_name():
     elements = bench.subcircuit_elements(ROOT / "spice" / "kasbb_stage2.spice", "kasbb_stage2_rc")
     assert elements["xr1a"] == ("resistor", "sky130_fd_pr__res_high_po", "w=1.41 l=50.9")
@@ -246,20 +228,50 @@ def test_bank_is_read_with_its_parameters():
     elements = bench.subcircuit_elements(ROOT / "spice" / "kasbb_stage1.spice", "kasbb_stage1_rc")
     kind, model, parameters = elements["xc1b"]
     assert (kind, model) == ("bank", "kasbb_bank")
-    assert "cap_w=" in parameters and "switch_w=" in parameters
+    assert [word.split("=")[0] for word in parameters.split()] == ["a_w", "a_l", "b_w", "b_l", "switch_a", "switch_b"]
 
 
-def test_bank_with_a_missing_gate_fails():
-    with pytest.raises(ModelError, match="line 7: unexpected element xc1a"):
-        bench.subcircuit_elements(CASES / "bank_garbled.spice", "kasbb_stage1_rc")
+def test_continuation_lines_join_the_line_they_continue():
+    lines = ["* bank", "xc1a xa xb", "+ a0 a1", "", "* gates", "+ bfixed vss kasbb_bank a_w=1", "cwxa xa vss 210f"]
+    assert bench.logical_lines(lines) == [[1, "* bank"], [2, "xc1a xa xb  a0 a1  bfixed vss kasbb_bank a_w=1"],
+                                          [4, ""], [5, "* gates"], [7, "cwxa xa vss 210f"]]
 
 
-def test_bank_gates_follow_the_code():
-    # 37 is 100101, so c0, c2 and c5 are on and the others off
-    levels = [line.split()[-1] for line in bench.gate_sources(37)]
-    assert levels == ["{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
-    levels = [line.split()[-1] for line in bench.gate_sources(26)]
-    assert levels == ["{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}", "{1*vdd}", "{0*vdd}"]
+@pytest.mark.parametrize("case, line", [("bank_garbled.spice", 11), ("bank_swapped.spice", 17)])
+def test_bank_with_a_missing_or_misplaced_gate_fails(case, line):
+    with pytest.raises(ModelError, match=f"line {line}: unexpected element xc1a"):
+        bench.subcircuit_elements(CASES / case, "kasbb_stage1_rc")
+
+
+def levels(code):
+    return dict(zip(bench.BANK_GATES, bench.gate_levels(code)))
+
+
+def test_bank_has_26_gates_in_port_order():
+    assert len(bench.BANK_GATES) == 26
+    assert bench.BANK_GATES[:2] == ["a0", "a1"] and bench.BANK_GATES[6] == "a0_off"
+    assert bench.BANK_GATES[12] == "b0" and bench.BANK_GATES[18] == "b0_off"
+    assert bench.BANK_GATES[-2:] == ["bfixed", "bfixed_off"]
+
+
+@pytest.mark.parametrize("code, on", [(37, {0, 2, 5}), (26, {1, 3, 4}), (0, set()), (63, {0, 1, 2, 3, 4, 5})])
+def test_bank_gates_follow_the_code_in_the_1mhz_range(code, on):
+    gates = levels(code)
+    for bit in range(6):
+        level = int(bit in on)
+        assert (gates[f"a{bit}"], gates[f"b{bit}"]) == (level, level), bit
+        assert (gates[f"a{bit}_off"], gates[f"b{bit}_off"]) == (1 - level, 1 - level), bit
+    assert (gates["bfixed"], gates["bfixed_off"]) == (1, 0)
+
+
+def test_gate_sources_carry_the_levels():
+    sources = bench.gate_sources(37)
+    assert len(sources) == 26
+    assert sources[0] == "vgate_a0 gate_a0 0 {1*vdd}"
+    assert sources[7] == "vgate_a1_off gate_a1_off 0 {1*vdd}"
+    assert sources[17] == "vgate_b5 gate_b5 0 {1*vdd}"
+    assert sources[19] == "vgate_b1_off gate_b1_off 0 {1*vdd}"
+    assert sources[24:] == ["vgate_bfixed gate_bfixed 0 {1*vdd}", "vgate_bfixed_off gate_bfixed_off 0 {0*vdd}"]
 
 
 @pytest.mark.parametrize("code", [-1, 64, 26.5])
@@ -269,10 +281,11 @@ def test_bank_code_out_of_range_fails(code):
 
 
 def test_bank_is_measured_between_its_terminals():
-    elements = {"xc2a": ("bank", "kasbb_bank", "cap_w=7.95 cap_l=7.94")}
+    elements = {"xc2a": ("bank", "kasbb_bank", "a_w=5.59 a_l=5.59")}
     lines, dc_measures, ac_measures = bench.rc_elements("stage1", elements)
-    assert lines[1] == ("xc2a_stage1 stage1_xc2a_a stage1_xc2a_b gate0 gate1 gate2 gate3 gate4 gate5 0 "
-                        "kasbb_bank cap_w=7.95 cap_l=7.94")
+    gates = " ".join(f"gate_{gate}" for gate in bench.BANK_GATES)
+    assert lines[1] == f"xc2a_stage1 stage1_xc2a_a stage1_xc2a_b {gates} 0 kasbb_bank a_w=5.59 a_l=5.59"
+    assert len(lines[1].split()) == 1 + 2 + 26 + 1 + 1 + 2
     assert dc_measures == []
     assert "imag(i(vreturn_stage1_xc2a))" in ac_measures[0]
 
@@ -332,15 +345,3 @@ def test_bench_with_garbled_temperature_fails(tmp_path):
     result = run_bench(signoff_environment(tmp_path, header, header, temperature="warm"))
     assert result.returncode != 0
     assert "SIGNOFF_TEMP is 'warm'" in result.stderr
-
-
-def test_project_includes_are_read_in_with_the_root():
-    lines = list(bench.expanded(["title", ".include bench/calibration.spice", "r1 a 0 1k"]))
-    assert lines[0] == "title" and lines[-1] == "r1 a 0 1k"
-    assert any(f'simulation="{ROOT}/build/cosim/kasbb_cosim.so"' in line for line in lines)
-    assert not any("$ROOT" in line for line in lines)
-
-
-def test_missing_include_fails():
-    with pytest.raises(ModelError, match="cannot read .*nothing_here.spice"):
-        list(bench.expanded([".include bench/nothing_here.spice"]))

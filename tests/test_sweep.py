@@ -84,3 +84,33 @@ def test_plot_columns_refuse_garbled_records(tmp_path):
     short.write_text("1 2\n3 4\n")
     with pytest.raises(plots.PlotError, match="too few rows"):
         plots.columns(short)
+
+
+@pytest.mark.parametrize("f3db, verdict", [
+    (2.000, "inside"),
+    (1.94, "inside"),
+    (1.9012, "2.0 % below"),
+    (2.1218, "3.0 % above"),
+])
+def test_window_verdict_of_the_2mhz_range(f3db, verdict):
+    assert sweep.window_verdict(f3db, sweep.WINDOW_2M_MHZ) == verdict
+
+
+def test_range_points_are_keyed_by_corner_supply_and_temperature(tmp_path):
+    for name, vdd, temp, f3db in (("slow_temp_85.0_vdd_1.62", 1.62, 85, 1.9871), ("slow_temp_-40.0_vdd_1.98", 1.98, -40, 2.0123)):
+        run = tmp_path / "spec" / "ac" / name
+        run.mkdir(parents=True)
+        (run / "header.spice").write_text(f".temp {temp}\n.param vdd={vdd}\n")
+        (run / "command.log").write_text(f"code = 7\nf3db_2m_mhz = {f3db}\n")
+    points = sweep.range_points(tmp_path)
+    assert points[("slow", 1.62, 85)]["f3db_2m"] == 1.9871
+    assert points[("slow", 1.98, -40)]["f3db_2m"] == 2.0123
+    assert points[("slow", 1.98, -40)]["code_2m"] == 7
+
+
+def test_range_point_without_its_header_fails(tmp_path):
+    run = tmp_path / "spec" / "ac" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("f3db_2m_mhz = 2.0\n")
+    with pytest.raises(sweep.SweepError, match="cannot read"):
+        sweep.range_points(tmp_path)

@@ -15,6 +15,8 @@ rtestp testp 0 1meg
 rtestn testn 0 1meg
 
 .control
+* model/bench.py sets $homotopy above this line
+optran $homotopy
 op
 let switch = 1m/i(vreturn)
 echo "switch_ohm = $&switch"

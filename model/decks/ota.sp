@@ -12,6 +12,10 @@ cinn inn 0 10
 vdrive drive 0 dc 0 ac 1
 
 .control
+* model/bench.py sets $homotopy above this line
+* no transient op: where source stepping alone lost the open-loop ota's operating point in a
+* mismatch sample, the transient op that followed had not ended after 15 minutes
+optran $homotopy
 op
 let vcm_v = v(vcm)
 echo "vcm_v = $&vcm_v"

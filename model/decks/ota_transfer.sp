@@ -15,6 +15,8 @@ rfbp doutn dinp 12k
 rfbn doutp dinn 12k
 
 .control
+* model/bench.py sets $homotopy above this line
+optran $homotopy
 set wr_singlescale
 dc vsweep -0.3 0.3 0.05
 let x = v(dinp)-v(dinn)

@@ -1,13 +1,14 @@
 # kasbb
 
-kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz short-range radio on SKY130. One channel is a fourth-order Butterworth lowpass with a 1.0 MHz corner and a gain of 4, built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each take one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and a continuous-time CMFB with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a test pin. Every filter capacitor is a fixed part and a six-bit binary bank, and an RC tuning loop, one for the I/Q pair, sets the code of all banks at power-up so that the corner sits at 1.000 MHz over process, supply, temperature and mismatch.
+kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz short-range radio on SKY130. One channel is a fourth-order Butterworth lowpass with a 1.0 MHz corner and a gain of 4, built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each take one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and a continuous-time CMFB with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a test pin. Every filter capacitor is a fixed part and a six-bit binary bank, and an RC tuning loop, one for the I/Q pair, sets the code of all banks at power-up so that the corner sits at 1.000 MHz over process, supply, temperature and mismatch. Each bank is split into an A and a B sub-bank on the same code, and the static pin wide switches B off, which puts the same channel at 2.000 MHz with the code of the one calibration.
 
 ```
  inp ─┐                                                                 ┌─ outp
       ├─ kasbb_testmux ─ kasbb_stage1 (Q 0.54, gain 4) ─ kasbb_stage2 (Q 1.31, gain 1) ─┤
  inn ─┘   series switches    │ s1p/s1n     C1, C2 banks     │ outp/outn   C1, C2 banks └─ outn
-          input short        └──── observe switches, 2 kohm ────┘
-                                          └─ testp / testn
+          input short        └──── observe switches, 2 kohm ────┘    ▲ A and B bank lines
+                                          └─ testp / testn            │
+ c5..c0, wide ─► kasbb_range (A = c, B = c and not wide, B fixed = not wide, each with its inverse)
  ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
  short, obs1, obs2 from kasbb_testctl (mode_i or mode_q), set over rst_n, sclk, csn, sdi, sdo
  c5..c0 of both channels from kasbb_rctune code[5:0] (clk 16 MHz, rst_n, start, done, range)
@@ -103,6 +104,7 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 | short | input | high opens the input and shorts the stage-1 input through the replica switches |
 | obs1, obs2 | input | high routes the stage-1 or stage-2 output to the test pins, never both |
 | c0 to c5 | input | bank code, c5 the MSB, from code[5:0] of kasbb_rctune, CMOS levels on vdd |
+| wide | input | high selects the 2 MHz range, static, set by the SoC between packets, CMOS level on vdd |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Ports of the tuning loop
@@ -125,7 +127,7 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: kasbb_ota, kasbb_bias, kasbb_testmux, kasbb_bank, kasbb_tune (the signoff cells), kasbb_stage1, kasbb_stage2, kasbb_channel |
+| spice/ | one block a file: kasbb_ota, kasbb_bias, kasbb_testmux, kasbb_bank, kasbb_range, kasbb_tune (the signoff cells), kasbb_stage1, kasbb_stage2, kasbb_channel |
 | rtl/ | kasbb_testctl, the serial test controller, kasbb_rctune, the tuning logic, and kasbb_control, the flow's top that holds both |
 | model/ | the Python model, its command bench and decks, and the sweep and plot scripts |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
