@@ -1,5 +1,6 @@
 kasbb input offset
 .include bench/fixture.spice
+.options klu
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 * banks at mid-scale from the fixture, since the code sets capacitors only and no dc figure moves with it
 

@@ -1,7 +1,7 @@
 kasbb channel-select filter
 ===========================
 
-kasbb is one channel of the baseband channel-select filter for the zero-IF receiver of a 2.4 GHz short-range radio on SKY130. It is a fourth-order Butterworth lowpass with a -3 dB frequency of 1.000 MHz and a gain of 4 (12 dB), built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each instantiate one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and continuous-time common-mode feedback with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a pair of test pins, and the serial test controller kasbb_testctl sets the multiplexers of both channels. Every filter capacitor is a fixed part and a six-bit binary bank. An RC tuning loop, one for the I/Q pair, compares a replica time constant built of the filter's own parts with 16 periods of the 16 MHz reference at power-up and sets the code of every bank, so the corner sits at 1.000 MHz over process, supply, temperature and mismatch.
+kasbb is one channel of the baseband channel-select filter for the zero-IF receiver of a 2.4 GHz short-range radio on SKY130. It is a fourth-order Butterworth lowpass with a -3 dB frequency of 1.000 MHz and a gain of 4 (12 dB), built from two fully differential multiple-feedback active-RC biquads in res_high_po and cap_mim_m3_1. The I and Q paths each instantiate one channel. Each biquad has a two-stage Miller OTA with a pfet_01v8 input pair sized for offset and continuous-time common-mode feedback with resistive sensing. A transmission-gate multiplexer shorts the input internally and routes either stage's output to a pair of test pins, and the serial test controller kasbb_testctl sets the multiplexers of both channels. Every filter capacitor is a fixed part and a six-bit binary bank. An RC tuning loop, one for the I/Q pair, compares a replica time constant built of the filter's own parts with 16 periods of the 16 MHz reference at power-up and sets the code of every bank, so the corner sits at 1.000 MHz over process, supply, temperature and mismatch. Each bank is split into an A and a B sub-bank that take the same code. The pin wide switches every B unit off, so every capacitor falls to A's share and the same channel, with the same code, has its corner at 2.000 MHz for a 2 Mbps PHY.
 
 ::
 
@@ -13,13 +13,14 @@ kasbb is one channel of the baseband channel-select filter for the zero-IF recei
    ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
    short, obs1, obs2 ◄── kasbb_testctl mode_i (I channel) or mode_q (Q channel)
                           rst_n, sclk, csn, sdi, sdo
+   A and B bank lines ◄── kasbb_range ◄── c5..c0, wide (one kasbb_range in each channel)
    c5..c0 of both channels ◄── kasbb_rctune code[5:0] ◄── clk (16 MHz), rst_n, start
                                │ en, charge, latch, trial[5:0]     ▲ cmp
                                └──────────► kasbb_tune ────────────┘
 
 Each stage puts R1 from its input to an inner node X, R2 from X to the output, R3 from X to the OTA input, C2 from the OTA input to the output and a floating C1 between the two X nodes. All of the gain sits in the low-Q first stage, so the second OTA's offset and noise count a quarter at the input. Input and output common mode both sit at vcm, so no DC current flows in the filter resistors.
 
-.. list-table:: Stage values as built (half circuit, nominal code 26)
+.. list-table:: Stage values as built (half circuit, 1 MHz range, nominal code 25)
    :header-rows: 1
 
    * - Stage
@@ -50,36 +51,45 @@ Each stage puts R1 from its input to an inner node X, R2 from X to the output, R
      - 66.6 pF
      - 4.88 pF
 
-Each capacitor is Cu (64 + code), a fixed part of 64 units and bits of 1, 2, 4 to 32 units, so it spans 0.711 (code 0) to 1.411 (code 63) of its value at code 26, about 1.1 % a step. Each unit has its own nfet switch on the low-swing side, the OTA input for C2 and one X node for each half of the floating C1, with half of the C1 units switched at each side. A fixed part of the same unit makes the MIM edge term scale with the bank. Every switch keeps its Ron Cu at least ten times below 1/(2 pi GBW) at slow. The values at code 26 sit 4.0 % under the ideal-amplifier values for 1.000 MHz, because the OTA's gain-bandwidth of about 46 MHz (45.8 to 47.5 MHz over the three corners, model bench of the extracted run) lowers each pole frequency by about that much.
+Each capacitor is Cu (57 + code), a fixed part of 57 units and bits of 1, 2, 4 to 32 units, so it spans 0.695 (code 0) to 1.463 (code 63) of its value at code 25, about 1.22 % a step. Every unit is split into an A part (0.4771 of the unit) and a B part (0.5229), which form two sub-banks on the same code. A's fixed part is always connected. B's fixed part and every B bit are switched off in the 2 MHz range by kasbb_range, so each capacitor falls to 0.4771 of its 1 MHz value at every code and the corner rises to 2.000 MHz at tt. The split puts the 2 MHz corner at 2.000 MHz at tt with the tt code, which pays the OTA's share, about twice as large at 2 MHz as at 1 MHz.
 
-.. list-table:: Bank units
+Each switched unit has a two-way switch. Its first nfet joins the unit's inner node to the low-swing side while its bit is high, the OTA input for C2 and one X node for each half of the floating C1, with half of the C1 units switched at each side. Its second nfet (0.42/1 um) ties the inner node to the unit's own plate while its bit is low, so an off unit holds no charge, carries no signal and its inner node stays within the rails. A fixed part of the same unit makes the MIM edge term scale with the bank. Every switch keeps its Ron Cu at least ten times below 1/(2 pi GBW) at slow, and no switch is narrower than the kit's 0.42 um. The values at code 25 sit 4.0 % under the ideal-amplifier values for 1.000 MHz, because the OTA's gain-bandwidth of about 46 MHz lowers each pole frequency by about that much.
+
+.. list-table:: Bank units (A and B parts, first switches of L 0.15 um)
    :header-rows: 1
 
    * - Capacitor
-     - Unit (w x l)
-     - Cu
-     - At code 26
-     - Switch (L 0.15 um)
+     - A unit (w x l)
+     - B unit (w x l)
+     - Cu (A + B)
+     - At code 25
+     - Switches
    * - stage 1 C1, each floating half
-     - 9.64 x 9.64 um
-     - 191.7 fF
+     - 6.93 x 6.93 um
+     - 7.27 x 7.27 um
+     - 210.4 fF
      - 17.25 pF
-     - 2.5 um
+     - 1.31, 1.43 um
    * - stage 1 C2
-     - 7.95 x 7.94 um
-     - 131.1 fF
+     - 5.71 x 5.71 um
+     - 5.98 x 5.98 um
+     - 143.9 fF
      - 11.80 pF
-     - 1.7 um
+     - 0.89, 0.98 um
    * - stage 2 C1, each floating half
-     - 9.47 x 9.46 um
-     - 184.9 fF
+     - 6.81 x 6.81 um
+     - 7.13 x 7.13 um
+     - 202.9 fF
      - 16.64 pF
-     - 2.4 um
+     - 1.26, 1.38 um
    * - stage 2 C2
-     - 5.06 x 5.05 um
-     - 54.2 fF
+     - 3.62 x 3.62 um
+     - 3.79 x 3.79 um
+     - 59.5 fF
      - 4.88 pF
-     - 0.7 um
+     - 0.42, 0.42 um
+
+kasbb_range holds static CMOS gates on vdd that make the bank lines of both stages from c5..c0 and wide: the A bits take c_k, the B bits c_k and not wide, the B fixed part not wide, and each line comes with its inversion for the second switches. Its last stages drive up to 256 unit switches each.
 
 Pins
 ----
@@ -114,6 +124,9 @@ Pins
    * - c0 to c5
      - input
      - bank code (c5 the MSB) from code[5:0] of kasbb_rctune, CMOS levels on vdd
+   * - wide
+     - input
+     - high selects the 2 MHz range, CMOS level on vdd, static between packets
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -307,7 +320,7 @@ csn and sdi change after a falling sclk edge and must settle within 20 ns of it.
 RC tuning
 ---------
 
-kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (83.3 kohm at tt), and its capacitor is one kasbb_bank with the unit capacitor and switch of stage 1's C1 half and 63 fixed units. The comparator input and its kick on the threshold add about half a unit (0.44 to 0.68 unit over the corners), so the replica stands half a unit below the filter's 64 fixed units and the search ends on the nearest code. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
+kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (81.5 kohm at tt), and its capacitor is one kasbb_bank with the A and B units and two-way switches of stage 1's C1 half, with B always on as in the 1 MHz range. Its fixed parts hold 55 A and 56 B units against the filter's 57 and 57, and its node carries 150 fF of estimated bottom-plate and route load (metal3 at 12 aF/um2 under its units), as the stage networks carry theirs. The smaller fixed part takes in the comparator input and its kick on the threshold and leaves the search on the nearest code. Inverters make the gates of the second switches from trial[5:0]. The off switches leak at most 4.2 nA from the replica node at ff and 85 C, 0.03 % of the charging current at the threshold. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
 
 kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the release of rst_n and on every rising edge of start. It raises en, then decides the trial bits from bit 5 down to bit 0.
 

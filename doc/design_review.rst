@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, and T1 to T8 from the review of the plan for the RC tuning loop.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, T1 to T8 from the review of the plan for the RC tuning loop, U1 to U5 from the review of the plan for the second range and the test access, and D1 and D2 from a designer's review of the built tuning loop. U1 and U4 belong to the test access, which is not built yet, so they stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,38 @@ The plan was reviewed before design work by readers who saw only the requirement
      - overstates the tuned figure
      - The ac bench prints the corner at -40 and 85 C with the code held, and the datasheet gives the temperature change after which the calibration is restarted.
      - f3db_drift_low and f3db_drift_high rows, datasheet
+   * - U1
+     - A frame applies three sclk edges after csn rises, and a restart lowers done two or three clk periods later, so a tester that reads right after a restart with four idle sclk cycles would read done = 1 and the old code.
+     - breaks the read-after-restart and force-and-check steps
+     - Planned with the tuning frames of the test port: done in the tuning view is done and not busy, with busy set by the restart frame in the sclk domain and cleared once the synchronised done has been seen low and then high. The tuning frames are not built yet.
+     - open, listed in signoff/pending (tune_readback)
+   * - U2
+     - An off C2 unit's inner node rested near 0.04 V while its plate swung 0.25 V a side on the output, so the node dipped below ground and its junction and off switch conducted. In the 2 MHz range every B unit is off at every code.
+     - costs IM3 margin
+     - Every unit has a two-way switch. The second nfet (0.42/1 um) ties the inner node to the unit's own plate while its bit is low, so an off unit carries no signal. IM3 at tt is back at UNDEFINED.
+     - im3, im3_2m and im3_temperature rows
+   * - U3
+     - CI took about 37 minutes on 8 cores and about 300 CPU-minutes with 53 whole-channel calibration transients, beyond the 120-minute limit on a 2-core machine.
+     - misses the CI time
+     - UNDEFINED
+     - .ci/run on a clean clone, CPU table in the README
+   * - U4
+     - A second force without a release gives no edge on a synchronised force level, and a code that crosses bit by bit can show any mix for one clk period.
+     - wrong code on the channels
+     - Planned with the tuning frames: each force frame flips a toggle that crosses through two flops, and the clk side loads the code, steady in its sclk register, on the synchronised toggle. Not built yet.
+     - open, listed in signoff/pending (tune_readback)
+   * - U5
+     - Split into 0.48 and 0.52 of the unit, the stage-2 C2 switch of 0.7 um becomes 0.34 and 0.36 um, under the kit's 0.42 um minimum width.
+     - blocks the drawn bank
+     - Both stage-2 C2 switches are 0.42 um, which puts about 20 % more junction at that OTA input. The tuned rows include it.
+     - f3db_2m_tuned, f3db_tuned, later the drawn bank's DRC
+   * - D1
+     - kasbb_tune put its bank's plate on the timing node with no bottom-plate or route load, while the stage networks load their banks, so silicon would tune about 1 % high.
+     - puts f3db_tuned at risk
+     - The replica node carries 150 fF, metal3 at 12 aF/um2 under its 118 A and 119 B units, and the replica was centred again on it (centring 0.9805, fixed parts of 55 A and 56 B units).
+     - tune and ac benches, f3db_tuned at every corner and temperature, f3db_tuned_mismatch
+   * - D2
+     - Off units' inner nodes had no DC path. At slow and 85 C the calibration picks a low code, and the C2 off units' inner nodes swung below ground, so IM3 at slow_hot read -65.6 dBc at 0.5 Vppd and -57.3 dBc at 0.75 Vppd.
+     - fails the usable level
+     - Two-way switches as in U2. The im3 rows also run at 85 C (im3_temperature, im3_2m at 27 and 85 C), and the datasheet restates the usable level from those runs.
+     - im3_temperature, im3_2m
