@@ -15,6 +15,10 @@ vobs2 obs2_drv 0 0
 .param start1=0 start2=0
 .ic v(xdut.s1p)={start1*vdd} v(xdut.s1n)={start1*vdd} v(outp)={start2*vdd} v(outn)={start2*vdd}
 
+* 50 ns steps and klu cut a run to less than half, and at tt every settling time stays within 3 ns
+* of the 5 ns run
+.options klu
+
 .control
 let settle_worst = 0
 let vcm_startup_us = 0
@@ -48,7 +52,7 @@ foreach case 1 2 3 4 5 6 7 8 9
   let origin = 0
   let stop = 20u
   if $case < 5
-    tran 5n $&stop
+    tran 50n $&stop
   end
   if $case > 5
     let origin = 2u
@@ -63,14 +67,14 @@ foreach case 1 2 3 4 5 6 7 8 9
       let level_mid = supply*($bit eq 5)
       alter @vcode{$bit}[pwl] = [ 0 $&level_mid $&origin $&level_mid $&edge_end $&level_end ]
     end
-    tran 5n $&stop
+    tran 50n $&stop
   end
   if $case > 7
     * wide rises in case 8 and falls in case 9, which reconnects b's fixed part and its set bits
     let level_start = supply*($case eq 9)
     let level_end = supply*($case eq 8)
     alter @vwide[pwl] = [ 0 $&level_start $&origin $&level_start $&edge_end $&level_end ]
-    tran 5n $&stop
+    tran 50n $&stop
   end
   if $case = 5
     * supply, reference and source common mode ramp up from 0 v, every node starting at 0 v
@@ -81,7 +85,7 @@ foreach case 1 2 3 4 5 6 7 8 9
     alter @vdd[pwl] = [ 0 0 $&origin $&supply_top ]
     alter @iref[pwl] = [ 0 0 $&origin 10u ]
     alter @vscm[pwl] = [ 0 0 $&origin $&scm_top ]
-    tran 5n $&stop uic
+    tran 50n $&stop uic
   end
 
   let cm1 = (v(xdut.s1p)+v(xdut.s1n))/2

@@ -373,32 +373,32 @@ code[5:0] resets to mid-scale (100000) and loads the result only when done rises
      - slow
      - fast
    * - Code at the corner's own temperature
-     - 26
-     - 8
-     - 52
+     - 25
+     - 7
+     - 51
    * - Code at -40 C and 85 C
-     - 28, 23
-     - 8, 3
-     - 60, 52
+     - 27, 22
+     - 7, 3
+     - 58, 51
    * - Calibration time, rst_n to done
      - 8.89 us
      - 8.89 us
      - 8.89 us
    * - kasbb_tune current during calibration
      - 64 uA
-     - 41 uA
-     - 91 uA
+     - 42 uA
+     - 92 uA
    * - kasbb_tune current after done
      - 0.003 uA
      - 0.002 uA
      - 0.22 uA
 
-The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K (tt calibrated at 27 C gives 1.033 MHz at -40 C and 0.964 MHz at 85 C). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.926 to 1.083 MHz at every corner (rows f3db_drift_low and f3db_drift_high). To hold 0.97 to 1.03 MHz, the SoC restarts the calibration whenever the temperature has moved by 25 K since the last one, because the calibrated corner lies within 1.5 % of 1.000 MHz at every corner and 25 K add 1.4 %. A restart changes the filter's code once, when done rises.
+The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K in both ranges (tt calibrated at 27 C gives 1.031 MHz at -40 C and 0.964 MHz at 85 C, and 2.079 and 1.924 MHz in the 2 MHz range). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.937 to 1.071 MHz and 1.860 to 2.168 MHz at every corner (rows f3db_drift_low, f3db_drift_high, f3db_2m_drift_low and f3db_2m_drift_high). To hold 0.97 to 1.03 MHz and 1.94 to 2.06 MHz, the SoC restarts the calibration whenever the temperature has moved by 20 K since the last one, and 20 K move the corner by 1.1 %. Calibrated, the 1 MHz corner lies within 0.8 % of 1.000 MHz at the nine corner and temperature points, and the 2 MHz corner within 1.4 % of 2.000 MHz except at -40 C, where it reaches +1.7 % (tt) and +2.3 % (fast) but the temperature can only rise and the corner only fall. A restart changes the filter's code once, when done rises.
 
 Performance
 -----------
 
-Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. Model is the model bench (model/bench.py) in the same run, which calibrates the channel, feeds model/kasbb_model.py from block runs at the same corner and the tuned code, and compares it with the channel's AC response at that code. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Every -3 dB figure is the tuned corner: the ac, noise, im3 and model benches run the calibration first and hold its code. The offset, testmode, ota and supply benches run at mid-scale, since the code moves no DC figure. The test-pin match is judged at tt and, by the testmode_offset_low_supply row, at fast on the 1.62 V supply. The schematic run of earlier releases has not been repeated since the banks came in.
+Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only) while the bias, the multiplexer, kasbb_range, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. Model is the model bench (model/bench.py) in the same run, which calibrates the channel, feeds model/kasbb_model.py from block runs at the same corner and the tuned code, and compares it with the channel's AC response at that code. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Every -3 dB figure is the tuned corner: the ac, noise, im3 and model benches run the calibration first and hold its code. The offset, testmode, ota and supply benches run at mid-scale, since the code moves no DC figure. The test-pin match is judged at tt and, by the testmode_offset_low_supply row, at fast on the 1.62 V supply. The schematic run of earlier releases has not been repeated since the banks came in.
 
 .. list-table::
    :header-rows: 1
@@ -412,105 +412,105 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
    * - -3 dB frequency, tuned
      - 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz
      - extracted
-     - 0.999 MHz
-     - 0.992 MHz
-     - 1.012 MHz
+     - 0.998 MHz
+     - 1.004 MHz
+     - 1.001 MHz
    * - 
      - 
      - model
      - 0.997 MHz
-     - 0.989 MHz
-     - 1.010 MHz
+     - 1.003 MHz
+     - 1.000 MHz
    * - -3 dB frequency, tuned at -40, 27 and 85 C
      - 0.97 to 1.03 MHz (stretch 0.98 to 1.02), project row
      - extracted
-     - 1.011, 0.999, 0.996 MHz
-     - 0.992, 0.985, 0.992 MHz
-     - 1.015, 1.013, 1.012 MHz
+     - 1.008, 0.998, 0.999 MHz
+     - 1.004, 1.001, 0.997 MHz
+     - 1.008, 1.000, 1.001 MHz
    * - -3 dB frequency, tuned, 30 mismatch samples
      - 0.97 to 1.03 MHz, project row
      - extracted
-     - 0.996 to 1.012 MHz
+     - 0.994 to 1.013 MHz
      - 
      - 
    * - -3 dB frequency with the code held at -40 and 85 C
      - 0.75 to 1.25 MHz, project rows
      - extracted
-     - 0.944 to 1.067 MHz
-     - 0.926 to 1.063 MHz
-     - 0.949 to 1.083 MHz
+     - 0.964 to 1.031 MHz (calibrated at 27 C)
+     - 0.937 to 1.004 MHz (calibrated at -40 C)
+     - 1.001 to 1.071 MHz (calibrated at 85 C)
    * - Model -3 dB error against the transistors
      - 3 %
      - model
-     - 0.19 %
-     - 0.23 %
-     - 0.16 %
+     - 0.14 %
+     - 0.12 %
+     - 0.13 %
    * - Input offset, sigma of 30 samples
      - 2.0 mV (stretch 1.5 mV)
      - extracted
-     - 1.02 mV
+     - 1.16 mV
      - 
      - 
    * - Phase margin, stage 1 differential, worst mode and code
      - 55 deg
      - extracted
-     - 97.7 deg
-     - 104.8 deg
-     - 92.4 deg
+     - 96.3 deg
+     - 103.1 deg
+     - 91.2 deg
    * - Phase margin, stage 2 differential, worst mode and code
      - 55 deg
      - extracted
-     - 89.1 deg
-     - 95.4 deg
-     - 83.7 deg
+     - 88.3 deg
+     - 94.3 deg
+     - 83.1 deg
    * - Phase margin, stage 1 common mode, worst mode and code
      - 55 deg
      - extracted
-     - 71.2 deg
-     - 75.1 deg
-     - 68.0 deg
+     - 69.8 deg
+     - 73.6 deg
+     - 66.9 deg
    * - Phase margin, stage 2 common mode, worst mode and code
      - 55 deg
      - extracted
-     - 69.0 deg
-     - 72.7 deg
-     - 66.4 deg
+     - 67.7 deg
+     - 71.5 deg
+     - 65.3 deg
    * - OTA DC gain, CMFB closed, unloaded
      - 60 dB
      - extracted
      - 84.1 dB
-     - 86.2 dB
+     - 86.3 dB
      - 80.1 dB
-   * - CMFB settling, either rail, power-up or code step
+   * - CMFB settling, either rail, power-up, code step or range change
      - 10 us
      - extracted
      - 0.58 us
-     - 1.00 us
+     - 0.95 us
      - 0.50 us
    * - Two-tone IM3, 0.5 Vppd a tone
      - -60 dBc (stretch -70 dBc on the model)
      - extracted
-     - -77.8 dBc
-     - -74.7 dBc
-     - -80.5 dBc
+     - -85.4 dBc
+     - -74.8 dBc
+     - -86.5 dBc
    * - 
      - 
      - model
      - -80.4 dBc
      - -79.7 dBc
-     - -80.2 dBc
+     - -80.3 dBc
    * - Input noise, 10 kHz to 1 MHz
      - 45 uV at tt, 27 and 85 C
      - extracted
-     - 31.1 uV (27 C), 34.7 uV (85 C)
+     - 31.2 uV (27 C), 34.8 uV (85 C)
      - 
      - 
    * - 
      - 
      - model
      - 30.5 uV (27 C)
-     - 27.4 uV (-40 C)
-     - 32.2 uV (85 C)
+     - 27.1 uV (-40 C)
+     - 32.6 uV (85 C)
    * - Test-pin offset match, worst of 20 samples
      - 100 uV
      - extracted
@@ -522,7 +522,7 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
      - extracted
      - 
      - 
-     - 41 uV
+     - 82 uV
    * - Supply current
      - 2.5 mA at tt
      - extracted
@@ -536,7 +536,7 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
      - 
      - 
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63. The settling figure is the worst of four rail cases, a power-up from 0 V and two code steps from mid-scale to either end of the bank. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 4.1 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63 in both ranges. The settling figure is the worst of four rail cases, a power-up from 0 V, two code steps from mid-scale to either end of the bank and two changes of wide. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 4.2 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
 .. list-table:: Differential input impedance and attenuation (ac bench of the extracted run, tuned code)
    :header-rows: 1
@@ -548,25 +548,25 @@ The phase margins are the worst of normal, stage-1 observe and stage-2 observe m
    * - Input impedance at 100 kHz
      - 5.98 kohm
      - 6.58 kohm
-     - 5.31 kohm
+     - 5.32 kohm
    * - Input impedance at 1 MHz
      - 10.4 kohm
      - 11.4 kohm
-     - 9.25 kohm
+     - 9.24 kohm
    * - Attenuation against DC at 2 MHz
-     - 24.8 dB
      - 24.9 dB
-     - 24.5 dB
+     - 24.6 dB
+     - 25.0 dB
    * - Attenuation against DC at 3 MHz
-     - 38.9 dB
-     - 39.0 dB
-     - 38.6 dB
+     - 39.1 dB
+     - 38.7 dB
+     - 39.1 dB
    * - Attenuation against DC at 4 MHz
-     - 48.9 dB
-     - 49.0 dB
-     - 48.6 dB
+     - 49.1 dB
+     - 48.7 dB
+     - 49.1 dB
 
-The input impedance is the differential impedance at inp and inn, which the mixer drives. It is set by stage 1's R1 (3 kohm a side at DC) and rises toward the corner as the network's inner node follows. The attenuation holds within 0.7 dB over the corners, because the tuning loop holds the corner.
+The input impedance is the differential impedance at inp and inn, which the mixer drives. It is set by stage 1's R1 (3 kohm a side at DC) and rises toward the corner as the network's inner node follows. The attenuation holds within 0.4 dB over the corners, because the tuning loop holds the corner.
 
 The two controllers are judged apart from the analog corners.
 

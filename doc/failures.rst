@@ -133,3 +133,8 @@ Bank range still short with 60 fixed units
 ------------------------------------------
 
 The fixed part of 60 units with the unit at the nominal value over 86, worked out on paper in the note above, was built together with the two-way switches, the replica's route and bottom-plate load and the re-centred replica. The tune bench then returned code 63 at slow_fastrc and -40 C, no margin at all, because the filter itself needs about 63.5 codes there (1.0045 MHz at code 63 in a fixed-code AC run) while fast_slowrc at 85 C needs about 2.5. That spread of 61 codes does not fit between codes 2 and 61. The bank is now 57 fixed units with the unit at the nominal value over 82, which spans 0.695 to 1.463 at steps of 1.22 %, and the tune bench gives code 60 at slow_fastrc and -40 C and code 2 at fast_slowrc and 85 C. The replica keeps its offsets of two A units and one B unit below the filter's fixed part.
+
+Operating points lost by source stepping alone
+----------------------------------------------
+
+With source stepping as the only homotopy, the ac bench lost the operating point at 85 C in the 2 MHz range in mismatch sample 2 of seed 4242, even when it started afresh, and two other samples lost it at 85 C after the analyses at -40 C had left their solution behind. The model bench's open-loop OTA deck lost its operating point in 9 of 10 samples. Every operating point of a channel deck now starts from reset, so that it does not depend on the analysis before it, and a channel deck that still loses one runs once more with gmin stepping, which keeps the first log beside the second (NAME.lost1.log) and says so on stderr. The second run gave the same figure in sample 2 (0.996416 MHz both ways). The model's OTA deck starts with gmin stepping. A run that loses its operating point both ways is void.

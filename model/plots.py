@@ -17,7 +17,7 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "slow", "fast")
 COMMANDS = (
     ["ac", "im3", "--corner", "tt,slow,fast", "--samples", "0"],
-    ["noise", "--corner", "tt"],
+    ["noise", "--corner", "tt", "--at", "temp=27,85"],
 )
 
 
@@ -47,13 +47,13 @@ def save(pyplot, figure, target):
     pyplot.close(figure)
 
 
-def response_plot(pyplot, target):
+def response_plot(pyplot, target, out, record="response.txt", corner_hz=1.000e6):
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        frequency, gain = columns(OUT / "spec" / "ac" / corner / "response.txt")
+        frequency, gain = columns(out / "spec" / "ac" / corner / record)
         axis.semilogx(frequency, gain, label=f"{corner}, tuned, extracted OTA")
-    axis.semilogx(frequency, ideal_response(frequency), color="black", linestyle="--",
-                  label="ideal Butterworth, 1.000 MHz")
+    axis.semilogx(frequency, ideal_response(frequency, corner_hz), color="black", linestyle="--",
+                  label=f"ideal Butterworth, {corner_hz / 1e6:.3f} MHz")
     axis.set_xlim(1e4, 1e8)
     axis.set_ylim(-80, 20)
     axis.set_xlabel("frequency (Hz)")
@@ -63,15 +63,16 @@ def response_plot(pyplot, target):
     save(pyplot, figure, target)
 
 
-def noise_plot(pyplot, target):
+def noise_plot(pyplot, target, out):
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    runs = sorted((OUT / "spec" / "noise").glob("tt*"))
+    runs = sorted((out / "spec" / "noise").glob("tt_temp*"))
     if not runs:
-        raise PlotError("no noise runs in build/plots")
+        raise PlotError(f"no noise runs in {out}")
     for run in runs:
-        frequency, density = columns(run / "noise_density.txt")
-        label = run.name.replace("tt_temp_", "") + " C" if "temp" in run.name else run.name
-        axis.loglog(frequency, density * 1e9, label=f"tt, {label}")
+        label = run.name.replace("tt_temp_", "") + " C"
+        for record, name in (("noise_density.txt", "1 MHz range"), ("noise_density_2m.txt", "2 MHz range")):
+            frequency, density = columns(run / record)
+            axis.loglog(frequency, density * 1e9, label=f"tt, {label}, {name}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/sqrt(Hz))")
     axis.legend(fontsize=8)
@@ -79,8 +80,8 @@ def noise_plot(pyplot, target):
     save(pyplot, figure, target)
 
 
-def spectrum_plot(pyplot, target):
-    time, value = columns(OUT / "spec" / "im3" / "slow" / "im3.txt")
+def spectrum_plot(pyplot, target, out):
+    time, value = columns(out / "spec" / "im3" / "slow" / "im3.txt")
     step = (time[-1] - time[0]) / (len(time) - 1)
     count = int(round(100e-6 / step))
     samples = value[-count:] - np.mean(value[-count:])
@@ -102,8 +103,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from the benches")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--plot-only", action="store_true", help="read the runs already in build/plots")
+    parser.add_argument("--from", dest="source", help="read the records of a finished signoff run folder instead")
     arguments = parser.parse_args(argv)
-    if not arguments.plot_only:
+    out = Path(arguments.source).resolve() if arguments.source else OUT
+    if not arguments.plot_only and not arguments.source:
         for index, command in enumerate(COMMANDS):
             out = OUT if index == 0 else OUT / "noise_run"
             full = ["signoff", "sim", CONFIG] + command + ["--out", str(out), "-j", str(arguments.jobs)]
@@ -120,10 +123,11 @@ def main(argv=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    response_plot(pyplot, DOC / "response.png")
-    noise_plot(pyplot, DOC / "noise_density.png")
-    spectrum_plot(pyplot, DOC / "im3_spectrum.png")
-    print("plots: doc/response.png, doc/noise_density.png, doc/im3_spectrum.png")
+    response_plot(pyplot, DOC / "response.png", out)
+    response_plot(pyplot, DOC / "response_2m.png", out, "response_2m.txt", 2.000e6)
+    noise_plot(pyplot, DOC / "noise_density.png", out)
+    spectrum_plot(pyplot, DOC / "im3_spectrum.png", out)
+    print(f"plots from {out}: doc/response.png, doc/response_2m.png, doc/noise_density.png, doc/im3_spectrum.png")
 
 
 if __name__ == "__main__":

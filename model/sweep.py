@@ -11,7 +11,8 @@ CONFIG = "signoff/kasbb.toml"
 CORNERS = ("slow", "tt", "fast")
 TEMPERATURES = "-40,27,85"
 SUPPLIES = "1.62,1.8,1.98"
-TONE_SCALES = "0.5,1,1.5,1.8,2"
+TONE_SCALES = "1.5,1.8,2"
+SWING_TEMPERATURES = "-40,85"
 # the tuned windows of the f3db_tuned and f3db_2m_tuned rows
 WINDOW_MHZ = (0.97, 1.03)
 WINDOW_2M_MHZ = (1.94, 2.06)
@@ -88,18 +89,21 @@ def box_points(folder):
     return points
 
 
-def swing_points(folder, model_im3):
+def swing_points(folder, model_im3_by_temp):
     points = []
     for run in sorted(folder.glob("spec/im3/*")):
         scale = header_value(run / "run.sp", r"^\.param tone_scale=([-\d.eE+]+)")
         values = figures(run / "post.log")
         peak = TONE_PEAK * scale
-        point = {"vppd": 2 * peak, "transistors": values.get("im3_dbc"),
+        temperature = header_value(run / "run.sp", r"^\.temp ([-\d.eE+]+)")
+        model_im3 = model_im3_by_temp.get(temperature)
+        point = {"vppd": 2 * peak, "temp": temperature, "transistors": values.get("im3_dbc"),
+                 "transistors_2m": values.get("im3_2m_dbc"),
                  "model": model_im3 + 40 * math.log10(peak / TONE_PEAK) if model_im3 is not None else None}
         if point["transistors"] is None:
             point["failure"] = last_line(run / "post.log") or last_line(run / "run.log")
         points.append(point)
-    return sorted(points, key=lambda point: point["vppd"])
+    return sorted(points, key=lambda point: (point["temp"], point["vppd"]))
 
 
 def last_line(path):
@@ -176,8 +180,9 @@ def write_report(path, box_command, box, swing_command, swing, range_command="")
         ]
     lines += [
         "",
-        "Two-tone IM3 against the tone level at the slow corner, on transistors (im3 bench with its tone_scale",
-        "parameter) and from the model, whose cubic grows 12 dB for each doubling of the tone and does not",
+        "Two-tone IM3 against the tone level at the slow corner at -40 and 85 C, on transistors (im3 bench with",
+        "its tone_scale parameter, 100 and 110 kHz in the 1 MHz range, 200 and 220 kHz in the 2 MHz range) and",
+        "from the model in the 1 MHz range, whose cubic grows 12 dB for each doubling of the tone and does not",
         "know the output clipping.",
         "",
         f"Command: ``{swing_command}``.",
@@ -185,15 +190,18 @@ def write_report(path, box_command, box, swing_command, swing, range_command="")
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Tone (Vppd)",
-        "     - Transistors (dBc)",
-        "     - Model (dBc)",
+        "   * - Temperature (C)",
+        "     - Tone (Vppd)",
+        "     - Transistors, 1 MHz range (dBc)",
+        "     - Transistors, 2 MHz range (dBc)",
+        "     - Model, 1 MHz range (dBc)",
     ]
     for point in swing:
         transistors = number(point["transistors"], 1)
         if point["transistors"] is None:
             transistors = f"run failed: {point.get('failure', '')}"
-        lines += [f"   * - {point['vppd']:.2f}", f"     - {transistors}", f"     - {number(point['model'], 1)}"]
+        lines += [f"   * - {point['temp']:g}", f"     - {point['vppd']:.2f}", f"     - {transistors}",
+                  f"     - {number(point.get('transistors_2m'), 1)}", f"     - {number(point['model'], 1)}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -226,14 +234,21 @@ def plot(box, swing, box_png, swing_png):
     save(pyplot, figure, box_png)
 
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    measured = [p for p in swing if p["transistors"] is not None]
-    axis.plot([p["vppd"] for p in measured], [p["transistors"] for p in measured], marker="o", label="transistors")
-    modelled = [p for p in swing if p["model"] is not None]
-    axis.plot([p["vppd"] for p in modelled], [p["model"] for p in modelled], linestyle="--", label="model")
+    for temperature in sorted({p["temp"] for p in swing}):
+        chosen = [p for p in swing if p["temp"] == temperature]
+        measured = [p for p in chosen if p["transistors"] is not None]
+        axis.plot([p["vppd"] for p in measured], [p["transistors"] for p in measured], marker="o",
+                  label=f"transistors, {temperature:g} C")
+        measured = [p for p in chosen if p.get("transistors_2m") is not None]
+        axis.plot([p["vppd"] for p in measured], [p["transistors_2m"] for p in measured], marker="s",
+                  label=f"transistors, 2 MHz range, {temperature:g} C")
+        modelled = [p for p in chosen if p["model"] is not None]
+        axis.plot([p["vppd"] for p in modelled], [p["model"] for p in modelled], linestyle="--",
+                  label=f"model, {temperature:g} C")
     axis.axhline(IM3_LIMIT, color="grey", linestyle="--", linewidth=1)
     axis.set_xlabel("tone level at the output (Vppd each)")
     axis.set_ylabel("IM3 (dBc)")
-    axis.set_title("two tones at 100 and 110 kHz, slow corner")
+    axis.set_title("two tones, slow corner")
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     save(pyplot, figure, swing_png)
@@ -254,12 +269,13 @@ def main(argv=None):
             range_command = simulate(["ac", "--corner", corner, "--samples", "0", "--at", f"temp={TEMPERATURES}",
                                       "--at", f"vdd={SUPPLIES}", "--out", f"build/sweep/range_{corner}"],
                                      arguments.jobs)
-        swing_command = simulate(["im3", "--corner", "slow", "--at", f"tone_scale={TONE_SCALES}", "--out",
-                                  "build/sweep/swing"], arguments.jobs)
+        swing_command = simulate(["im3", "--corner", "slow", "--at", f"tone_scale={TONE_SCALES}", "--at",
+                                  f"temp={SWING_TEMPERATURES}", "--out", "build/sweep/swing"], arguments.jobs)
     box_command = box_command or f"signoff sim {CONFIG} model --corner CORNER --at temp={TEMPERATURES} --at vdd={SUPPLIES}"
     range_command = range_command or (f"signoff sim {CONFIG} ac --corner CORNER --samples 0 --at temp={TEMPERATURES} "
                                       f"--at vdd={SUPPLIES}")
-    swing_command = swing_command or f"signoff sim {CONFIG} im3 --corner slow --at tone_scale={TONE_SCALES}"
+    swing_command = swing_command or (f"signoff sim {CONFIG} im3 --corner slow --at tone_scale={TONE_SCALES} "
+                                      f"--at temp={SWING_TEMPERATURES}")
 
     box = [point for corner in CORNERS for point in box_points(base / f"box_{corner}")]
     if len(box) != 27:
@@ -272,8 +288,7 @@ def main(argv=None):
         if found is None:
             raise SweepError(f"no ac run at {point['corner']}, {point['vdd']:g} V, {point['temp']:g} C")
         point.update(found)
-    slow = [p for p in box if p["corner"] == "slow" and p["vdd"] == 1.62 and p["temp"] == -40]
-    model_im3 = slow[0]["im3"] if slow else None
+    model_im3 = {p["temp"]: p["im3"] for p in box if p["corner"] == "slow" and p["vdd"] == 1.62}
     swing = swing_points(base / "swing", model_im3)
     if not swing:
         raise SweepError("the swing sweep left no runs")

@@ -63,12 +63,33 @@ def test_swing_model_grows_12_db_a_doubling(tmp_path):
     for scale, value in ((1, -75.0), (2, -47.1)):
         run = tmp_path / "spec" / "im3" / f"slow_tone_scale_{scale}"
         run.mkdir(parents=True)
-        (run / "run.sp").write_text(f".param tone_scale=1\n.param tone_scale={scale}\n")
-        (run / "post.log").write_text(f"im3_dbc = {value}\n")
-    low, high = sweep.swing_points(tmp_path, -79.7)
+        (run / "run.sp").write_text(f".temp -40\n.param tone_scale=1\n.param tone_scale={scale}\n")
+        (run / "post.log").write_text(f"im3_dbc = {value}\nim3_2m_dbc = {value - 1}\n")
+    low, high = sweep.swing_points(tmp_path, {-40: -79.7})
     assert (low["vppd"], high["vppd"]) == (0.5, 1.0)
     assert (low["transistors"], high["transistors"]) == (-75.0, -47.1)
+    assert (low["transistors_2m"], high["transistors_2m"]) == (-76.0, -48.1)
     assert high["model"] - low["model"] == pytest.approx(12.04, abs=0.01)
+
+
+def test_swing_points_sort_by_temperature_then_level(tmp_path):
+    for name, temp, scale in (("a", 85, 1), ("b", -40, 2), ("c", -40, 1)):
+        run = tmp_path / "spec" / "im3" / name
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(f".temp {temp}\n.param tone_scale={scale}\n")
+        (run / "post.log").write_text("im3_dbc = -70\n")
+    points = sweep.swing_points(tmp_path, {-40: -79.7})
+    assert [(p["temp"], p["vppd"]) for p in points] == [(-40, 0.5), (-40, 1.0), (85, 0.5)]
+    assert points[2]["model"] is None
+
+
+def test_swing_run_without_its_temperature_fails(tmp_path):
+    run = tmp_path / "spec" / "im3" / "slow"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text(".param tone_scale=1\n")
+    (run / "post.log").write_text("im3_dbc = -70\n")
+    with pytest.raises(sweep.SweepError, match="no match"):
+        sweep.swing_points(tmp_path, {})
 
 
 def test_plot_columns_refuse_garbled_records(tmp_path):

@@ -19,41 +19,48 @@ The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the 
 
 ## Results
 
-Two sources give the figures below. The extracted run is `signoff run signoff/kasbb.toml`, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. The model column is the model bench of the same run (model/bench.py), which calibrates the channel, simulates the OTA, the multiplexer switch and every element and bank of the two stage networks at the tuned code, feeds model/kasbb_model.py with them, and compares it with the channel's AC response at that code. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds. The schematic run of earlier releases (OTA schematic in place of its layout) has not been repeated since the banks and the tuning loop came in.
+Two sources give the figures below. The extracted run is `signoff run signoff/kasbb.toml` of the commit named in the build notes, in which both OTAs are the netlist that Magic extracts from the drawn kasbb_ota (capacitance only), while the bias, the multiplexer, kasbb_range, the stage networks with their banks and kasbb_tune stay schematic with junction areas and estimated wire loads. The model column is the model bench of the same run (model/bench.py), which calibrates, simulates the OTA, the multiplexer switch and every element and bank of the two stage networks at the tuned code, feeds model/kasbb_model.py with them, and compares it with the channel's AC response at that code. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch rows run at tt with fixed seeds.
 
-The ac, noise, im3 and model benches first run the whole calibration, kasbb_tune with kasbb_rctune in ngspice, and then hold the code that it found, so every -3 dB figure below is the tuned corner.
+Every -3 dB, noise and IM3 figure is the tuned corner. The ac, noise and model benches run the tuner deck first (kasbb_tune with kasbb_rctune through d_cosim) and then the channel deck at the code it found, with kasbb_tune placed first in both decks so that a mismatch sample draws the same values as one deck holding both would. The im3 bench holds the whole circuit in one deck at every corner, calibration and both two-tone transients. The 2 MHz figures use the code of the same calibration with wide high.
 
 | Row | Limit | Extracted tt | slow | fast | Model tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
-| -3 dB frequency, tuned | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.999 MHz | 0.992 MHz | 1.012 MHz | 0.997 MHz | 0.989 MHz | 1.010 MHz | ac, model |
-| Tuned code | | 26 | 8 | 52 | | | | ac |
-| Model -3 dB error against the transistors | 3 % | 0.19 % | 0.23 % | 0.16 % | | | | model |
-| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.02 mV | | | | | | offset |
-| Phase margin, stage 1 differential | 55 deg | 97.7 deg | 104.8 deg | 92.4 deg | | | | loop |
-| Phase margin, stage 2 differential | 55 deg | 89.1 deg | 95.4 deg | 83.7 deg | | | | loop |
-| Phase margin, stage 1 common mode | 55 deg | 71.2 deg | 75.1 deg | 68.0 deg | | | | loop |
-| Phase margin, stage 2 common mode | 55 deg | 69.0 deg | 72.7 deg | 66.4 deg | | | | loop |
-| OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.2 dB | 80.1 dB | | | | ota |
-| CMFB settling, either rail, power-up or a code step | 10 us | 0.58 us | 1.00 us | 0.50 us | | | | cmstart |
-| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -77.8 dBc | -74.7 dBc | -80.5 dBc | -80.4 dBc | -79.7 dBc | -80.2 dBc | im3, model |
-| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 31.1, 34.7 uV | | | 30.5 uV (27 C) | | | noise, model |
+| -3 dB frequency, tuned | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.998 MHz | 1.004 MHz | 1.001 MHz | 0.997 MHz | 1.003 MHz | 1.000 MHz | ac, model |
+| Tuned code | | 25 | 7 | 51 | | | | ac |
+| Model -3 dB error against the transistors | 3 % | 0.14 % | 0.12 % | 0.13 % | | | | model |
+| Input offset, sigma of 30 samples | 2.0 mV (stretch 1.5 mV) | 1.16 mV | | | | | | offset |
+| Phase margin, stage 1 differential | 55 deg | 96.3 deg | 103.1 deg | 91.2 deg | | | | loop |
+| Phase margin, stage 2 differential | 55 deg | 88.3 deg | 94.3 deg | 83.1 deg | | | | loop |
+| Phase margin, stage 1 common mode | 55 deg | 69.8 deg | 73.6 deg | 66.9 deg | | | | loop |
+| Phase margin, stage 2 common mode | 55 deg | 67.7 deg | 71.5 deg | 65.3 deg | | | | loop |
+| OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.3 dB | 80.1 dB | | | | ota |
+| CMFB settling, either rail, power-up, code or range step | 10 us | 0.58 us | 0.95 us | 0.50 us | | | | cmstart |
+| Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.4 dBc | -74.8 dBc | -86.5 dBc | -80.4 dBc | -79.7 dBc | -80.3 dBc | im3, model |
+| Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 31.2, 34.8 uV | | | 30.5 uV (27 C) | | | noise, model |
 | Test-pin offset match, worst of 20 samples | 100 uV | 56 uV | | | | | | testmode |
-| Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 41 uV | | | | testmode |
+| Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 82 uV | | | | testmode |
 | Supply current | 2.5 mA | 1.34 mA | | | | | | supply |
 
-The tuning loop has rows of the project's own in signoff/kasbb.toml, judged in the same run.
+The tuning loop and the 2 MHz range have rows of the project's own in signoff/kasbb.toml, judged in the same run.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| f3db_tuned, every corner calibrated and measured at -40, 27 and 85 C | 0.97 to 1.03 MHz (stretch 0.98 to 1.02) | 0.985 (slow, 27 C) to 1.015 MHz (fast, -40 C), stretch met | ac |
-| f3db_tuned_mismatch, 30 samples at tt, each calibrated anew | 0.97 to 1.03 MHz | 0.996 to 1.012 MHz (codes 25 and 26) | ac |
-| f3db_drift_low and f3db_drift_high, code held from the calibration temperature to -40 and 85 C | 0.75 and 1.25 MHz | 0.926 MHz (slow, calibrated at -40 C) and 1.083 MHz (fast, calibrated at 85 C) | ac |
-| f3db_temperature, every corner at -40 and 85 C | 0.75 to 1.25 MHz | 0.992 to 1.015 MHz | ac |
-| tune_code_margin, every corner and at -40 and 85 C | 2 LSB | 3 LSB (code 3 at slow and 85 C, code 60 at fast and -40 C) | tune |
+| f3db_tuned, every corner calibrated and measured at -40, 27 and 85 C | 0.97 to 1.03 MHz (stretch 0.98 to 1.02) | 0.997 (slow, 85 C) to 1.008 MHz (tt, -40 C), stretch met | ac |
+| f3db_tuned_mismatch, 30 samples at tt, each calibrated anew | 0.97 to 1.03 MHz | 0.994 to 1.013 MHz (codes 24 and 25) | ac |
+| f3db_drift_low and f3db_drift_high, code held from the calibration temperature to -40 and 85 C | 0.75 and 1.25 MHz | 0.937 MHz (slow, calibrated at -40 C) and 1.071 MHz (fast, calibrated at 85 C) | ac |
+| f3db_temperature, every corner at -40 and 85 C | 0.75 to 1.25 MHz | 0.997 to 1.008 MHz | ac |
+| f3db_2m_tuned, 2 MHz range, every corner at -40, 27 and 85 C | 1.94 to 2.06 MHz | 1.972 (slow, 85 C) to 2.046 MHz (fast, -40 C) | ac |
+| f3db_2m_mismatch, the same 30 samples | 1.94 to 2.06 MHz | 1.986 to 2.030 MHz | ac |
+| f3db_2m_drift_low and f3db_2m_drift_high | 1.5 and 2.5 MHz | 1.860 MHz (slow, calibrated at -40 C) and 2.168 MHz (fast, calibrated at 85 C) | ac |
+| range_ratio, 2 MHz over 1 MHz corner at mid-scale, no calibration | 1.96 to 2.04 | 2.009 (tt), 2.028 (slow), 1.988 (fast) | range |
+| noise_2m, 10 kHz to 2 MHz, 27 and 85 C | 64 uV | 43.3, 48.5 uV | noise |
+| im3_2m, 200 and 220 kHz, 0.5 Vppd a tone, every corner at 27 and 85 C | -60 dBc | -75.5 dBc (slow, 85 C) to -90.2 dBc | im3 |
+| im3_temperature, 1 MHz range at 85 C, every corner | -60 dBc | -75.8 dBc (slow), -83.6 dBc (tt), -86.5 dBc (fast) | im3 |
+| tune_code_margin, every corner and at -40 and 85 C | 2 LSB | 3 LSB (code 3 at slow and 85 C) | tune |
 | tune_time, rst_n to done | 10 us | 8.89 us | tune |
 | comparator_offset, sigma of 30 samples at tt | 1.5 mV | 1.21 mV | comparator |
 
-The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63, the two ends of the bank. The settling figure is the worst of four rail cases, a power-up from 0 V and two steps of the code from mid-scale to either end while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim, and the testmode_offset_low_supply row repeats it at fast on the 1.62 V supply, the crossing at which the CMFB pair once left saturation (doc/failures.rst). With an ideal OTA the model would give 1.040 MHz at tt, 4.1 % above the transistors, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. The off bank units raise the IM3 at tt from -85.4 dBc of the fixed capacitors to -77.8 dBc (doc/failures.rst).
+The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63 in both ranges. The settling figure is the worst of four rail cases, a power-up from 0 V, two steps of the code from mid-scale to either end and two toggles of wide while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The bank added many devices ahead of the OTAs in the netlist, so the fixed seeds now draw other values for the OTAs than before, which moved the offset sigma from 1.02 to 1.16 mV and the worst test-pin sample at fast on 1.62 V from 41 to 82 uV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim. With an ideal OTA the model would give 1.040 MHz at tt, 4.2 % above the transistors, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. With the two-way unit switches the IM3 at tt is back at the fixed-capacitor figure (-85.4 dBc in both eras), and at slow it is set by the output swing, as before the banks. At slow and 85 C (code 3) a run with ideal switches in the banks gives -75.80 dBc against -75.82 dBc with the kit's devices (a run outside CI).
 
 The two controllers are judged apart from the analog corners, in the extracted run:
 
@@ -67,7 +74,7 @@ The two controllers are judged apart from the analog corners, in the extracted r
 
 The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.sv, 269 cells, 3,263 um2 of cells) with sclk at 10 MHz and clk at 16 MHz as asynchronous clocks. charge and latch must reach their pins within 3 ns of the clock edge, which sets the setup slack.
 
-Six planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
+Seven planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin), range_bfixed_on_wide (kasbb_range drives B's fixed part from wide instead of its inversion, so that part is off in the 1 MHz range and on in the 2 MHz range, caught by range_ratio) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
 
 `make sweep` runs the model bench, and with it the calibrated channel, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow. `make crossed` runs every channel bench and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. Over the box the tuned corner stays within 0.985 to 1.015 MHz on transistors, and the supply moves it by at most 0.2 %. IM3 reaches -60 dBc at slow between 0.75 and 0.9 Vppd a tone, against 0.9 to 1.0 Vppd before the banks, because the off bank units add distortion (doc/failures.rst).
 
