@@ -17,7 +17,11 @@ gds:
 # Verilator, because an Icarus model cannot start again in the analyses that follow a
 # calibration and ngspice then reports mismatched ports. vlnggen names the library after
 # its first source, which it expects to end in .v.
-cosim:
+cosim: build/cosim/kasbb_cosim.so
+
+# rebuilt only when a source changes, because a rebuild removes the library under every run
+# that loads it
+build/cosim/kasbb_cosim.so: bench/kasbb_cosim.sv rtl/kasbb_testctl.sv rtl/kasbb_rctune.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cp bench/kasbb_cosim.sv build/cosim/kasbb_cosim.v
 	cd build/cosim && ngspice -b -- $(VLNGGEN) kasbb_cosim.v ../../rtl/kasbb_testctl.sv ../../rtl/kasbb_rctune.sv > vlnggen.log 2>&1 \

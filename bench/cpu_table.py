@@ -38,7 +38,11 @@ def runs(folder, birth=birth_times):
     folder = Path(folder)
     if not folder.is_dir():
         raise TableError(f"{folder} is not a folder")
-    commands = sorted(folder.rglob("*.log.cmd"))
+    # a fault's own run.log spans the whole rerun of its rows, whose runs have logs of their own
+    commands = sorted(command for command in folder.rglob("*.log.cmd")
+                      if not (len(command.relative_to(folder).parts) == 3
+                              and command.relative_to(folder).parts[0] == "faults"
+                              and command.name == "run.log.cmd"))
     if not commands:
         raise TableError(f"{folder} holds no run of signoff (no *.log.cmd)")
     logs = [command.with_name(command.name.removesuffix(".cmd")) for command in commands]

@@ -190,54 +190,72 @@ The figures below come from the run after the CMFB change described in doc/failu
 Tuned corner
 ------------
 
-After the banks and the tuning loop came in, ``make crossed`` was run again for the ac and tune benches only (``signoff sim bench/crossed.toml ac --samples 0`` and ``signoff sim bench/crossed.toml tune`` at the eight corners). Each corner calibrates at -40, 27 and 85 C and then holds its code. The results of the other benches in the table above come from the run before the banks and have not been repeated.
+After the banks gained their A and B sub-banks and two-way switches, ``make crossed CROSSED_BENCHES="ac tune" CROSSED_SAMPLES="--samples 0"`` was run again for the ac and tune benches only, at the eight corners, with both OTAs extracted. Each corner calibrates at -40, 27 and 85 C, then measures both ranges at the code found and holds that code at -40 and 85 C. The results of the other benches in the table above come from the run before the banks and have not been repeated.
 
-.. list-table:: Tuned -3 dB frequency at the crossed corners
+.. list-table:: Tuned -3 dB frequency at the crossed corners, both ranges
    :header-rows: 1
 
    * - Corner
      - Code at -40, 27, 85 C
-     - Tuned -3 dB frequency at -40, 27, 85 C (MHz)
-     - Code held, measured at -40 and 85 C (MHz)
+     - 1 MHz range at -40, 27, 85 C (MHz)
+     - 2 MHz range at -40, 27, 85 C (MHz)
+     - Code held, 1 MHz range (MHz)
+     - Code held, 2 MHz range (MHz)
    * - slow_hot
-     - 8, 6, 3
-     - 0.992, 0.985, 0.992
-     - 0.926 to 1.063
+     - 7, 5, 3
+     - 1.004, 1.001, 0.997
+     - 2.011, 1.988, 1.972
+     - 0.937 to 1.068
+     - 1.860 to 2.132
    * - fast_cold
-     - 60, 56, 52
-     - 1.015, 1.013, 1.012
-     - 0.949 to 1.083
+     - 58, 55, 51
+     - 1.008, 1.000, 1.001
+     - 2.046, 2.016, 2.008
+     - 0.942 to 1.071
+     - 1.895 to 2.168
    * - fast_hot_low
-     - 60, 56, 52
-     - 1.014, 1.012, 1.010
-     - 0.947 to 1.081
+     - 58, 55, 51
+     - 1.007, 0.999, 0.999
+     - 2.038, 2.009, 1.999
+     - 0.940 to 1.069
+     - 1.887 to 2.160
    * - slow_cold_high
-     - 8, 6, 3
-     - 0.993, 0.986, 0.993
-     - 0.927 to 1.064
+     - 7, 5, 3
+     - 1.006, 1.003, 0.999
+     - 2.020, 1.996, 1.980
+     - 0.939 to 1.070
+     - 1.867 to 2.143
    * - slow_fastrc
-     - 62, 58, 54
-     - 1.015, 1.013, 1.011
-     - 0.950 to 1.081
+     - 60, 56, 52
+     - 1.006, 1.007, 1.008
+     - 2.039, 2.028, 2.021
+     - 0.941 to 1.077
+     - 1.893 to 2.177
    * - fast_slowrc
-     - 7, 5, 2
-     - 0.990, 0.983, 0.990
-     - 0.924 to 1.062
+     - 6, 4, 2
+     - 1.005, 1.002, 0.998
+     - 2.017, 1.991, 1.972
+     - 0.937 to 1.070
+     - 1.859 to 2.140
    * - sf_cold
-     - 28, 26, 23
-     - 1.009, 0.998, 0.995
-     - 0.944 to 1.065
+     - 27, 25, 22
+     - 1.007, 0.997, 0.998
+     - 2.027, 1.994, 1.986
+     - 0.941 to 1.068
+     - 1.878 to 2.143
    * - fs_cold
-     - 28, 26, 23
-     - 1.010, 0.998, 0.994
-     - 0.942 to 1.066
+     - 27, 24, 22
+     - 1.007, 1.009, 0.996
+     - 2.029, 2.016, 1.981
+     - 0.939 to 1.068
+     - 1.873 to 2.146
 
-The tuned corner stays within 0.983 to 1.015 MHz at every crossing, inside the 0.97 to 1.03 MHz row and its 0.98 to 1.02 MHz stretch. The calibration takes 8.89 us and the tuner draws 41 to 92 uA during it and at most 0.24 uA after it (tune bench). The bank's range is nearly used up where transistors and passives are crossed. slow_fastrc at -40 C (ss transistors, low R and C) calibrates to code 62, one LSB from the top, and fast_slowrc at 85 C to code 2. The tune_code_margin row asks for 2 LSB at the signed-off corners, where the least is 3 LSB, so it holds there, but at slow_fastrc and -40 C it would read 1 LSB (doc/failures.rst).
+The tuned corner stays within 0.996 to 1.009 MHz in the 1 MHz range and 1.972 to 2.046 MHz in the 2 MHz range at every crossing, inside the rows of 0.97 to 1.03 MHz (with its stretch) and 1.94 to 2.06 MHz. The codes run from 2 (fast_slowrc at 85 C) to 60 (slow_fastrc at -40 C), so tune_code_margin holds its 2 LSB at every crossing, which the bank of 57 fixed units at the nominal value over 82 was chosen for (doc/failures.rst). The calibration takes 8.89 us at every crossing (tune bench).
 
 What failed
 -----------
 
-Before the tuning loop, every row that the specification asks at every corner held at each crossed corner except the -3 dB window, which reached 0.738 MHz at ss with high R and C at 85 C and 1.296 MHz at ff with low R and C at -40 C, and 0.726 to 1.316 MHz where transistors and passives were crossed as well. The tuned corner now holds at every crossing (table above). The bank leaves only 1 LSB at slow_fastrc and -40 C, which is recorded in doc/failures.rst and not mended.
+Before the tuning loop, every row that the specification asks at every corner held at each crossed corner except the -3 dB window, which reached 0.738 MHz at ss with high R and C at 85 C and 1.296 MHz at ff with low R and C at -40 C, and 0.726 to 1.316 MHz where transistors and passives were crossed as well. The tuned corner now holds at every crossing in both ranges, and the bank keeps at least 2 LSB there (table above).
 
 The first run found the CMFB error amplifier pair in triode at fast_hot_low, where the testmode row missed with 184.7 uV. The pair now sits in a well on vdd, and the first-stage loads and the CMFB diodes are low-vt. In the ota_op bench the pair keeps at least 167 mV over its saturation voltage at every crossed corner, and the error amplifier tail, at 53 mV at sf_cold, has the least. The testmode_offset_low_supply row runs that corner in CI.
 

@@ -395,6 +395,66 @@ code[5:0] resets to mid-scale (100000) and loads the result only when done rises
 
 The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K in both ranges (tt calibrated at 27 C gives 1.031 MHz at -40 C and 0.964 MHz at 85 C, and 2.079 and 1.924 MHz in the 2 MHz range). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.937 to 1.071 MHz and 1.860 to 2.168 MHz at every corner (rows f3db_drift_low, f3db_drift_high, f3db_2m_drift_low and f3db_2m_drift_high). To hold 0.97 to 1.03 MHz and 1.94 to 2.06 MHz, the SoC restarts the calibration whenever the temperature has moved by 20 K since the last one, and 20 K move the corner by 1.1 %. Calibrated, the 1 MHz corner lies within 0.8 % of 1.000 MHz at the nine corner and temperature points, and the 2 MHz corner within 1.4 % of 2.000 MHz except at -40 C, where it reaches +1.7 % (tt) and +2.3 % (fast) but the temperature can only rise and the corner only fall. A restart changes the filter's code once, when done rises.
 
+2 MHz range
+-----------
+
+A 2 Mbps PHY puts its channels 2 MHz apart, so the channel has a second range at twice the corner, selected by wide. With wide high, kasbb_range turns off every B unit and B's fixed part, so each filter capacitor keeps only its A share (0.4771) at every code. The RC corner then rises by 2.096, and the excess over 2 pays the OTA's share, which roughly doubles with the corner (about 7.8 % against 4.0 % at 1 MHz). The code of the 1 MHz calibration serves both ranges, so a change of range needs no calibration, and the replica, the comparator and kasbb_rctune are the same. The SoC sets wide between packets. After a change the outputs step by up to 0.1 V for a few nanoseconds and the common mode settles within 10 mV in under 0.01 us (cmstart bench), so one microsecond of the signal path should be ignored, as after a calibration.
+
+.. list-table:: 2 MHz range (extracted run, each corner calibrated at its own temperature, code of that calibration)
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - -3 dB frequency
+     - 1.94 to 2.06 MHz, project row
+     - 1.998 MHz
+     - 2.011 MHz
+     - 2.008 MHz
+   * - -3 dB frequency, calibrated and measured at -40, 27 and 85 C
+     - 1.94 to 2.06 MHz, project row
+     - 2.034, 1.998, 1.990 MHz
+     - 2.011, 1.988, 1.972 MHz
+     - 2.046, 2.016, 2.008 MHz
+   * - -3 dB frequency, 30 mismatch samples
+     - 1.94 to 2.06 MHz, project row
+     - 1.986 to 2.030 MHz
+     - 
+     - 
+   * - -3 dB frequency with the code held at -40 and 85 C
+     - 1.5 to 2.5 MHz, project rows
+     - 1.924 to 2.079 MHz (calibrated at 27 C)
+     - 1.860 to 2.011 MHz (calibrated at -40 C)
+     - 2.008 to 2.168 MHz (calibrated at 85 C)
+   * - Attenuation against DC at 4, 6 and 8 MHz
+     - 
+     - 25.7, 39.9, 50.0 dB
+     - 25.4, 39.6, 49.7 dB
+     - 25.6, 39.8, 49.8 dB
+   * - Input noise, 10 kHz to 2 MHz
+     - 64 uV at tt, 27 and 85 C, project row
+     - 43.3 uV (27 C), 48.5 uV (85 C)
+     - 
+     - 
+   * - Two-tone IM3, 200 and 220 kHz, 0.5 Vppd a tone, at 27 and 85 C
+     - -60 dBc, project row
+     - -85.0, -83.0 dBc
+     - -76.1, -75.5 dBc
+     - -90.2, -86.5 dBc
+   * - 2 MHz over 1 MHz corner at mid-scale, no calibration
+     - 1.96 to 2.04, project row
+     - 2.009
+     - 2.028
+     - 1.988
+
+The DC gain is 4 (12 dB) in both ranges. The noise grows by about the square root of the doubled band, since the resistors and the OTAs are those of the 1 MHz range. The ratio of the two corners moves with the code, because junctions and wire loads that do not switch weigh more at low codes, and with temperature through the OTA's share, so the 2 MHz corner spreads wider over the corners (1.972 to 2.046 MHz) than the 1 MHz corner (0.997 to 1.008 MHz). The 1 MHz range is unchanged by the split, since A and B together are the whole unit.
+
+.. figure:: response_2m.png
+
+   Magnitude response in the 2 MHz range at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 2.000 MHz (ac bench records, drawn by model/plots.py).
+
 Performance
 -----------
 
@@ -605,11 +665,11 @@ Curves
 
 .. figure:: response.png
 
-   Magnitude response at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 1.000 MHz (ac bench records of the extracted run, drawn by model/plots.py; make plots reruns the benches).
+   Magnitude response in the 1 MHz range at tt, slow and fast at the tuned code with both OTAs extracted, and the ideal Butterworth at 1.000 MHz (ac bench records of the extracted run, drawn by model/plots.py --from build/signoff/kasbb).
 
 .. figure:: noise_density.png
 
-   Input-referred noise density at tt, 27 and 85 C, each at its own tuned code (noise bench records of the extracted run, drawn by model/plots.py).
+   Input-referred noise density at tt, 27 and 85 C, in both ranges, each at its own tuned code (noise bench records of the extracted run, drawn by model/plots.py).
 
 .. figure:: im3_spectrum.png
 
@@ -617,11 +677,11 @@ Curves
 
 .. figure:: fc_box.png
 
-   Tuned -3 dB frequency over process, supply and temperature, model and transistors, each point calibrated at its own conditions (make sweep).
+   Tuned -3 dB frequency in the 1 MHz range over process, supply and temperature, model and transistors, each point calibrated at its own conditions (make sweep). doc/sweep.rst also gives the 2 MHz range at every point.
 
 .. figure:: im3_swing.png
 
-   IM3 against the tone level at slow, transistors and model (make sweep).
+   IM3 against the tone level at slow, -40 and 85 C, in both ranges on transistors and in the 1 MHz range on the model (make sweep).
 
 The tables behind the last two curves are in doc/sweep.rst.
 
@@ -654,13 +714,13 @@ The cell is 101.6 um by 217.6 um (22,111 um2). From the bottom, the rows are the
 Limits of use
 -------------
 
-The tuning loop covers the kit's R and C spread with 3 LSB to spare at the worst ends of the signed-off box (code 3 at slow and 85 C, code 60 at fast and -40 C, tune bench). Untuned, the same corners at the other end of the temperature range left the 0.75 to 1.25 MHz window (0.738 MHz at slow and 85 C, 1.296 MHz at fast and -40 C, before the banks), because the sheet resistance and capacitance corners alone span 1.674 to 1. A process or temperature beyond the box drives the code to an end of the bank, which range reports, and the corner then follows the spread again. The 2 MHz range of later work is not built.
+The tuning loop covers the kit's R and C spread with 3 LSB to spare at the worst ends of the signed-off box (code 3 at slow and 85 C, tune bench) and 2 LSB at the crossed corners of doc/crossed.rst. Untuned, the corner would leave the 0.75 to 1.25 MHz window at the other end of the temperature range (0.738 MHz at slow and 85 C, 1.296 MHz at fast and -40 C, before the banks), because the sheet resistance and capacitance corners alone span 1.674 to 1. A process or temperature beyond the box drives the code to an end of the bank, which range reports, and the corner then follows the spread again, in both ranges.
 
-The tuned corner holds to 0.97 to 1.03 MHz only at the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 58 mV at tt, back within 10 mV in a few nanoseconds, while the OTA inputs dip by about 0.11 V and recover in about 0.3 us, because the units that close carry the charge of their idle inner nodes. The signal path should be muted or ignored for 1 us after done.
+The tuned corner holds to 0.97 to 1.03 MHz (1.94 to 2.06 MHz) only near the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 73 mV at tt and a change of wide by up to 10 mV, each back within 10 mV in under 0.01 us. The signal path should be ignored for 1 us after done or after a change of wide.
 
-An off bank unit's inner node rests near ground, and the plates of C2 units follow the stage output. This raises the two-tone IM3 at tt from -85.6 dBc with every unit on (code 63) to -74.7 dBc with every unit off (code 0), -77.8 dBc at the tt code, so low codes (slow process, hot) cost linearity. The im3 row holds with 14.7 dB to spare at the worst code.
+Every switched bank unit has a second switch that ties its inner node to its own plate while the unit is off, so an off unit carries no signal. The two-tone IM3 at tt is -85.4 dBc at code 25, the fixed-capacitor figure before the banks, and at slow and 85 C (code 3, nearly every unit off) the figure is set by the output swing, as a run with ideal bank switches shows (-75.80 against -75.82 dBc, outside CI).
 
-The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow and the tuned code, run by ``make sweep`` over the tone level, two tones of 1.0 Vppd clip the output and give -45.9 dBc, 0.9 Vppd a tone gives -56.8 dBc, and IM3 stays below -60 dBc up to 0.75 Vppd a tone (-63.7 dBc), which is the usable output level. Before the banks the limit lay between 0.9 and 1.0 Vppd. The model's cubic does not know the clipping and reads -67.7 dBc at 1.0 Vppd.
+The output common mode of 0.3 vdd leaves little room below it. At slow each output swings down to about 0.24 V at 0.5 Vppd a tone (design review R12). In the im3 bench at slow and the tuned code, run by ``make sweep`` over the tone level at -40 and 85 C, IM3 stays below -60 dBc up to 0.75 Vppd a tone in both ranges (-66.6 and -66.5 dBc at -40 C, -63.4 and -62.2 dBc at 85 C), which is the usable output level. At 0.9 Vppd a tone the output clips at 85 C (-46.2 dBc) and reaches -60.3 dBc (1 MHz range) and -59.1 dBc (2 MHz range) at -40 C. The model's cubic does not know the clipping and reads -63.7 dBc at 1.0 Vppd and 85 C, where the transistors give -34.4 dBc.
 
 The common-mode loops are conditionally stable. With the sense ports opened, the pair tail closes a positive common-mode loop through the filter network, so the loop gain starts near -180 degrees and the closed loop stands on its low-frequency gain, 29 dB at slow in the loop bench with the sense ports opened (design review R11). The common-mode phase margins above hold at every corner, and the power-up case of the cmstart bench (vdd, the reference and the source common mode ramping from 0 V over 5 us) settles within 10 mV of vcm by the time vdd is final. vcm itself needs 9.3 us at tt and 10.2 us at slow after such a ramp to come within 10 mV (cmstart figure vcm_startup_us, extracted run).
 

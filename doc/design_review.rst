@@ -130,17 +130,17 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - T4
      - The replica has no OTA, and the extracted OTA lowers the corner by several percent, which moves with the corner.
      - blocks f3db_tuned
-     - The model bench prints the OTA's share, the transistors against the ideal-amplifier equations of the same measured networks at the tuned code: 3.96 % at tt, 3.79 % at slow and 3.93 % at fast, flatter than budgeted. The ideal-amplifier corner at the tuned code spans 1.031 (slow) to 1.053 MHz (fast), so the replica's own tracking and the quantisation set the spread. The replica resistor is scaled so that the code boundaries fall where the tuned corner has the most room at the extreme corners (centring 1.00175 in kasbb_tune, midway between 1.0015 and 1.002, at which slow at 85 C and fast at -40 C change code in the tune bench). The tuned corner then spans 0.985 to 1.015 MHz over the nine corner and temperature points.
+     - The model bench prints the OTA's share, the transistors against the ideal-amplifier equations of the same measured networks at the tuned code: 4.01 % at tt, 3.96 % at slow and 3.92 % at fast in the extracted run, flatter than budgeted. The ideal-amplifier corner at the tuned code spans 1.040 (tt) to 1.046 MHz (slow), so the replica's own tracking and the quantisation set the spread. The replica resistor is scaled so that the tuned corner is centred over the nine corner and temperature points (centring 0.9805 in kasbb_tune, set from the decision points of the tune bench against the filter's corner at fixed codes). The tuned corner then spans 0.997 to 1.008 MHz over the nine points in the extracted run.
      - f3db_tuned at every corner and both temperature ends
    * - T5
      - Keeping the trial bit whenever the replica is too fast returns the largest code that is still too fast, up to one LSB low.
      - costs half of the 3 % row
-     - The replica bank has 63 fixed units, and the comparator input with its kick on the threshold adds 0.55 unit at tt (0.44 at slow, 0.68 at fast), so the replica is about half a unit smaller than the filter's 64 and the result is the nearest code. The cocotb bench checks the nearest code over a sweep of targets from -3 to 66 codes.
+     - The replica bank's fixed parts hold 55 A and 56 B units against the filter's 57 and 57, which takes in the comparator input, its kick on the threshold, the strip's own capacitance and the route load, and leaves the result on the nearest code. The cocotb bench checks the nearest code over a sweep of targets from -3 to 66 codes.
      - cocotb bench of kasbb_rctune (logic_bench), f3db_tuned
    * - T6
      - The replica resistor's own capacitance to the substrate does not scale with the code, and a small replica would carry 2 % of it.
      - costs margin
-     - The replica holds 17.2 pF at code 26 (89.55 units of 191.7 fF).
+     - The replica holds about 17.1 pF at code 25 (80.5 units of 210.4 fF and 150 fF of route and bottom-plate load).
      - f3db_tuned at slow and fast
    * - T7
      - A single code bus would make the running filter step through every trial code during a calibration.
@@ -160,7 +160,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - U2
      - An off C2 unit's inner node rested near 0.04 V while its plate swung 0.25 V a side on the output, so the node dipped below ground and its junction and off switch conducted. In the 2 MHz range every B unit is off at every code.
      - costs IM3 margin
-     - Every unit has a two-way switch. The second nfet (0.42/1 um) ties the inner node to the unit's own plate while its bit is low, so an off unit carries no signal. IM3 at tt is back at UNDEFINED.
+     - Every unit has a two-way switch. The second nfet (0.42/1 um) ties the inner node to the unit's own plate while its bit is low, so an off unit carries no signal. In the extracted run IM3 is -85.4 dBc at tt (code 25), the fixed-capacitor figure before the banks, and -85.0 dBc in the 2 MHz range. At slow and 85 C (code 3) it is -75.8 and -75.5 dBc, set by the output swing, since a run with ideal bank switches gives the same -75.8 dBc.
      - im3, im3_2m and im3_temperature rows
    * - U3
      - CI took about 37 minutes on 8 cores and about 300 CPU-minutes with 53 whole-channel calibration transients, beyond the 120-minute limit on a 2-core machine.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - U5
      - Split into 0.48 and 0.52 of the unit, the stage-2 C2 switch of 0.7 um becomes 0.34 and 0.36 um, under the kit's 0.42 um minimum width.
      - blocks the drawn bank
-     - Both stage-2 C2 switches are 0.42 um, which puts about 20 % more junction at that OTA input. The tuned rows include it.
+     - Both stage-2 C2 switches are 0.42 um, which puts about 20 % more junction at that OTA input. The tuned rows include it. The split itself is 0.4771 (A) to 0.5229 (B) of every unit, set at tt with both OTAs extracted: a fixed-code AC run at code 26 with the first split of 0.48 gave a 2 MHz to 1 MHz ratio of 1.992, and the split was lowered so that the tt code (25) gives 1.998 MHz in the 2 MHz range against 0.998 MHz in the 1 MHz range (ac bench of the extracted run).
      - f3db_2m_tuned, f3db_tuned, later the drawn bank's DRC
    * - D1
      - kasbb_tune put its bank's plate on the timing node with no bottom-plate or route load, while the stage networks load their banks, so silicon would tune about 1 % high.

@@ -138,3 +138,18 @@ Operating points lost by source stepping alone
 ----------------------------------------------
 
 With source stepping as the only homotopy, the ac bench lost the operating point at 85 C in the 2 MHz range in mismatch sample 2 of seed 4242, even when it started afresh, and two other samples lost it at 85 C after the analyses at -40 C had left their solution behind. The model bench's open-loop OTA deck lost its operating point in 9 of 10 samples. Every operating point of a channel deck now starts from reset, so that it does not depend on the analysis before it, and a channel deck that still loses one runs once more with gmin stepping, which keeps the first log beside the second (NAME.lost1.log) and says so on stderr. The second run gave the same figure in sample 2 (0.996416 MHz both ways). The model's OTA deck starts with gmin stepping. A run that loses its operating point both ways is void.
+
+Typical table slower than five minutes
+--------------------------------------
+
+``make run`` took 49 minutes in a fresh clone and printed nothing until its table. It now runs the benches side by side under one cap of cores, prints a line as each ends and leaves the mismatch rows of the tuned corner out, but on 8 cores it still needs about 7 minutes, because the single cmstart and loop runs at tt take 3 to 7 minutes each and cannot be split. Shorter steps for both were tried against the old sweeps, and the loop bench now needs about 2.5 minutes and cmstart about 3.
+
+Faults rerun one corner after another
+-------------------------------------
+
+In a clean-clone run the planted CMFB fault reran cmstart at tt, slow and fast one after the other, 8 minutes each with 5 ns steps, after every other check had finished, which took the run well past 30 minutes. cmstart now runs on KLU with 50 ns steps, about 2 to 3 minutes a corner, and its settling times at tt moved by at most 1.4 ns.
+
+Model bench lost the OTA's operating point at one box point
+-----------------------------------------------------------
+
+In ``make sweep`` the model bench's open-loop OTA deck lost its operating point at tt, 1.62 V and 27 C, with gmin stepping as well as with source stepping, so that point of doc/sweep.rst has no model figure. The signed-off corners and the other 26 box points converged. It is not mended. The channel decks at the same point converged (ac bench, 1.994 MHz in the 2 MHz range).

@@ -61,8 +61,11 @@ def test_fault_runs_are_kept_apart(tmp_path):
     births[plant(tmp_path, "spec/model/tt/command.log", START, 40)] = START
     births[plant(tmp_path, "faults/stage2_r1_r3_swapped/spec/model/slow/command.log", START, 50)] = START
     births[plant(tmp_path, "faults/stage2_r1_r3_swapped/patch.log", START, 0)] = START
-    groups = sorted(group for group, _, _ in cpu_table.runs(tmp_path, birth=fixed_births(births)))
+    births[plant(tmp_path, "faults/stage2_r1_r3_swapped/run.log", START, 500)] = START
+    found = cpu_table.runs(tmp_path, birth=fixed_births(births))
+    groups = sorted(group for group, _, _ in found)
     assert groups == ["fault stage2_r1_r3_swapped: model", "fault stage2_r1_r3_swapped: other", "model"]
+    assert sum(seconds for _, seconds, _ in found) == 90
 
 
 def test_without_creation_time_the_command_file_starts_the_run(tmp_path):

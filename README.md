@@ -76,7 +76,7 @@ The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.s
 
 Seven planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin), range_bfixed_on_wide (kasbb_range drives B's fixed part from wide instead of its inversion, so that part is off in the 1 MHz range and on in the 2 MHz range, caught by range_ratio) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
 
-`make sweep` runs the model bench, and with it the calibrated channel, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow. `make crossed` runs every channel bench and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. Over the box the tuned corner stays within 0.985 to 1.015 MHz on transistors, and the supply moves it by at most 0.2 %. IM3 reaches -60 dBc at slow between 0.75 and 0.9 Vppd a tone, against 0.9 to 1.0 Vppd before the banks, because the off bank units add distortion (doc/failures.rst).
+`make sweep` runs the model bench and the ac bench, each with its own calibration, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow, -40 and 85 C. `make crossed` runs the channel benches and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. At the crossed corners the tuned corner stays within 0.996 to 1.009 MHz and 1.972 to 2.046 MHz, and the code within 2 to 60, so the bank keeps 2 LSB at every crossing. Over the box the tuned corner stays within 0.996 to 1.009 MHz and 1.972 to 2.046 MHz on transistors, and the supply moves it by at most 0.4 %. One box point (tt, 1.62 V, 27 C) has no model figure, because the model bench's OTA deck lost its operating point there, and its ac run reads 1.994 MHz in the 2 MHz range. IM3 stays below -60 dBc at slow up to 0.75 Vppd a tone in both ranges at -40 and 85 C, and the output clips at 0.9 Vppd at 85 C.
 
 ## Layout
 
@@ -89,15 +89,23 @@ signoff/kasbb_ota.toml checks the drawn OTA alone: Magic and KLayout DRC, LVS by
 ## Use
 
 ```
-make run     # every bench at tt, the model and the logic bench, then the table of results
+make run     # every bench at tt side by side, a line as each ends, then the table of results
 make test    # pytest, the GDS, signoff run on both configurations, then the open items
 ```
 
-`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/cosim/kasbb_cosim.so with Verilator through ngspice's vlnggen script, from bench/kasbb_cosim.sv around rtl/kasbb_testctl.sv and rtl/kasbb_rctune.sv. Every deck that runs logic (testmode, tune and the calibrated ac, noise, im3 and model benches) loads that one library through d_cosim, and `make run` and `make signoff` build it first. Verilator is used because an Icarus model cannot start again in the analyses that follow a calibration. `make logic` and `make flow` run the controllers' benches and their OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves, and `make crossed` runs the crossed corners into build/crossed/. .ci/run installs Icarus, Verilator and g++ where they are missing and the Python packages of requirements.txt, and calls `make test`.
+`make run` runs every bench at tt through bench/typical.py, side by side under a cap of JOBS cores (8 by default), each in build/run/BENCH, and prints a line as each bench finishes. Its table leaves out the f3db and 2 MHz mismatch rows and takes offset, testmode and the comparator from 5 samples instead of 30 or 20, which the table says. It takes about 7 minutes on 8 cores, set by the single cmstart and loop runs. `make test` runs the full counts.
+
+`make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/cosim/kasbb_cosim.so with Verilator through ngspice's vlnggen script, from bench/kasbb_cosim.sv around rtl/kasbb_testctl.sv and rtl/kasbb_rctune.sv. Every deck that runs logic (testmode, tune and the calibrated ac, noise, im3 and model benches) loads that one library through d_cosim, and `make run` and `make signoff` build it first. Verilator is used because an Icarus model cannot start again in the analyses that follow a calibration. `make logic` and `make flow` run the controllers' benches and their OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves (`python3 model/plots.py --from build/signoff/kasbb` draws them from a finished sign-off run instead), and `make crossed` runs the crossed corners into build/crossed/ (`make crossed CROSSED_BENCHES="ac tune" CROSSED_SAMPLES="--samples 0"` the tuned corner alone). .ci/run installs Icarus, Verilator and g++ where they are missing and the Python packages of requirements.txt, and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is empty now.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop, the 2 MHz range and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The list holds no failing row now, only the parts of the test access to the tuning code and the drawn stage networks, which are not built yet.
+
+## Build notes
+
+CI runs `bash .ci/run`, which installs what it needs and calls `make test`. On this machine's 8 cores a clean clone takes CI_MINUTES minutes. The table gives the time of each bench's runs in that run, read by `python3 bench/cpu_table.py build/signoff/kasbb` from the creation and last write of each run's log. Every ngspice run is one thread, so its time is its CPU time while it has a core to itself. Planted faults rerun their row at every corner, one corner after another, after every other check.
+
+CPU_TABLE
 
 ## Ports of kasbb_channel
 
@@ -142,4 +150,4 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 | bench/ | ngspice testbenches, their shared fixture, the calibration circuit and its control scripts, the IM3 post script, the d_cosim top, and the logic and flow benches |
 | signoff/ | the two configurations, the locked limits and the open items |
 | tests/ | pytest cases, the cocotb benches and reset test under tests/logic, own inputs under tests/cases, and planted faults under tests/faults |
-| doc/ | datasheet and its curves, sweep and crossed-corner results, design review table and design failure notes |
+| doc/ | datasheet and its curves, sweep, crossed-corner and mismatch records, design review table and design failure notes |
