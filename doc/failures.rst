@@ -137,12 +137,12 @@ The fixed part of 60 units with the unit at the nominal value over 86, worked ou
 Operating points lost by source stepping alone
 ----------------------------------------------
 
-With source stepping as the only homotopy, the ac bench lost the operating point at 85 C in the 2 MHz range in mismatch sample 2 of seed 4242, even when it started afresh, and two other samples lost it at 85 C after the analyses at -40 C had left their solution behind. The model bench's open-loop OTA deck lost its operating point in 9 of 10 samples. Every operating point of a channel deck now starts from reset, so that it does not depend on the analysis before it, and a channel deck that still loses one runs once more with gmin stepping, which keeps the first log beside the second (NAME.lost1.log) and says so on stderr. The second run gave the same figure in sample 2 (0.996416 MHz both ways). The model's OTA deck starts with gmin stepping. A run that loses its operating point both ways is void.
+With source stepping as the only homotopy, the ac bench lost the operating point at 85 C in the 2 MHz range in mismatch sample 2 of seed 4242, even when it started afresh, and two other samples lost it at 85 C after the analyses at -40 C had left their solution behind. The model bench's open-loop OTA deck lost its operating point in 9 of 10 samples. Every operating point of a channel deck now starts from reset, so that it does not depend on the analysis before it, and a channel deck that still loses one runs once more with gmin stepping, which keeps the first log beside the second (NAME.lost1.log) and says so on stderr. The second run gave the same figure in sample 2 (0.996416 MHz both ways). The model's OTA deck starts with gmin stepping. A run that loses its operating point both ways is void. In the clean-clone run of the release, the ac decks of slow at 85 C and of mismatch sample 21 fell back in this way, each at the operating point of one of their AC analyses, and gave their figures on the second run. The 60 samples of seed 777 (doc/records.rst) needed no second run.
 
-Typical table slower than five minutes
---------------------------------------
+Typical table took 49 minutes
+-----------------------------
 
-``make run`` took 49 minutes in a fresh clone and printed nothing until its table. It now runs the benches side by side under one cap of cores, prints a line as each ends and leaves the mismatch rows of the tuned corner out, but on 8 cores it still needs about 7 minutes, because the single cmstart and loop runs at tt take 3 to 7 minutes each and cannot be split. Shorter steps for both were tried against the old sweeps, and the loop bench now needs about 2.5 minutes and cmstart about 3.
+``make run`` took 49 minutes in a fresh clone and printed nothing until its table, because it ran the benches one after another with every mismatch sample. It now runs them side by side under one cap of cores, prints a line as each ends and takes the mismatch rows from 5 samples or none, which its table says. On 8 cores it took 5.2 minutes for this release. The longest bench is an im3 run of about 5 minutes, half of it the calibration of the whole circuit in one deck.
 
 Faults rerun one corner after another
 -------------------------------------
