@@ -320,7 +320,7 @@ csn and sdi change after a falling sclk edge and must settle within 20 ns of it.
 RC tuning
 ---------
 
-kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (81.5 kohm at tt), and its capacitor is one kasbb_bank with the A and B units and two-way switches of stage 1's C1 half, with B always on as in the 1 MHz range. Its fixed parts hold 55 A and 56 B units against the filter's 57 and 57, and its node carries 150 fF of estimated bottom-plate and route load (metal3 at 12 aF/um2 under its units), as the stage networks carry theirs. The smaller fixed part takes in the comparator input and its kick on the threshold and leaves the search on the nearest code. Inverters make the gates of the second switches from trial[5:0]. The off switches leak at most 4.2 nA from the replica node at ff and 85 C, 0.03 % of the charging current at the threshold. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
+kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (81.5 kohm at tt), and its capacitor is one kasbb_bank with the A and B units and two-way switches of stage 1's C1 half, with B always on as in the 1 MHz range. Its fixed parts hold 55 A and 56 B units against the filter's 57 and 57, and its node carries 150 fF of estimated bottom-plate and route load (metal3 at 12 aF/um2 under its units), as the stage networks carry theirs. The smaller fixed part takes in the comparator input and its kick on the threshold and leaves the search on the nearest code. Inverters make the gates of the second switches from trial[5:0]. The off switches leaked at most 4.2 nA from the replica node at ff and 85 C, 0.03 % of the charging current at the threshold, in a run made with the previous bank, whose switches were 4 % narrower. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
 
 kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the release of rst_n and on every rising edge of start. It raises en, then decides the trial bits from bit 5 down to bit 0.
 

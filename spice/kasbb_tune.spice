@@ -42,8 +42,8 @@ xr_replica11 strip10 replica vss sky130_fd_pr__res_high_po w=1.41 l={strip_l}
 * 55 a and 56 b fixed units against the filter's 57 and 57 absorb the strip, load and comparator
 * input, and tilt the tuned corner up by about 0.3 % from the lowest codes to the highest, which
 * keeps the crossed extremes 2 lsb or more from either end (codes 2 to 60)
-* off switches and second switches leak at most 4.2 na at ff and 85 c (code 0), 0.03 % of the
-* charging current at the threshold
+* off switches and second switches leaked at most 4.2 na at ff and 85 c (code 0) with the previous
+* bank's 4 % narrower switches, 0.03 % of the charging current at the threshold
 xbank replica vss
 + t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
 + t0 t1 t2 t3 t4 t5 t0_off t1_off t2_off t3_off t4_off t5_off
