@@ -5,8 +5,12 @@ optran 1 0 1 0 1u 0
 save rst_n done code0 code1 code2 code3 code4 code5 i(vtune)
 
 * bypass skips the devices that sit still, which is most of a channel in the same deck
+if $?calibration_stop
+else
+  set calibration_stop = 11.5u
+end
 option bypass=1
-tran 2n 11.5u 0 10n
+tran 2n $calibration_stop 0 10n
 option bypass=0
 
 * code and done must end at clean levels

@@ -8,11 +8,8 @@ rclk clk_drv clk 1k
 vrst rst_drv 0 pwl(0 {vdd} 20n {vdd} 21n 0 1u 0 1.001u {vdd})
 rrst rst_drv rst_n 1k
 
-* serial port idle, start low
+* start low, serial port in the deck
 vstart start 0 0
-vsclk sclk 0 0
-vcsn csn 0 {vdd}
-vsdi sdi 0 0
 
 * both controllers, built by make cosim
 * one threshold at vdd/2, because an adc_bridge output between in_low and in_high is unknown

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TUNER_DECK = ROOT / "bench" / "tune.sp"
+TUNER_DECK = ROOT / "bench" / "tuner.sp"
 SPICE_INIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
 RUN_LIMIT = 1800
 CODES = 64
@@ -160,8 +160,8 @@ def tuned_code(figures, source):
 
 def calibrate(directory, header, netlist):
     # the tuner alone, which is the first instance of every channel deck that takes its code
-    figures = run(write_deck(TUNER_DECK, Path(directory) / "tune.sp", header, netlist))
-    return tuned_code(figures, "tune.sp")
+    figures = run(write_deck(TUNER_DECK, Path(directory) / "tuner.sp", header, netlist))
+    return tuned_code(figures, "tuner.sp")
 
 
 def run_deck(source, target, header, netlist, control=(), homotopies=(SOURCE_STEPPING, GMIN_STEPPING)):

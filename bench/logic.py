@@ -11,10 +11,12 @@ from xml.etree import ElementTree
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 LOGIC = ROOT / "tests" / "logic"
-# cocotb bench module of each toplevel
-BENCHES = {"kasbb_testctl": "testctl_bench", "kasbb_rctune": "rctune_bench"}
+# cocotb bench module of each toplevel, and the modules below it
+BENCHES = {"kasbb_testctl": "testctl_bench", "kasbb_rctune": "rctune_bench", "kasbb_control": "control_bench"}
+MODULES = {"kasbb_control": ["kasbb_testctl", "kasbb_rctune"]}
 RESET_BENCH = LOGIC / "kasbb_reset_tb.sv"
 RESET_TOP = "kasbb_reset_tb"
+RESET_MODULES = ["kasbb_testctl", "kasbb_rctune"]
 SEED = 1
 
 CHECK_SUMMARY = re.compile(r"(\d+) of (\d+) checks failed")
@@ -131,7 +133,7 @@ def run_cocotb(folder, top):
         raise BenchError(f"cocotb is not installed: {error}")
 
     module = BENCHES[top]
-    source = RTL / f"{top}.sv"
+    sources = [RTL / f"{name}.sv" for name in [top] + MODULES.get(top, [])]
     build = folder / f"cocotb_{top}"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
@@ -142,7 +144,7 @@ def run_cocotb(folder, top):
     sys.path.insert(0, str(LOGIC))
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[source], hdl_toplevel=top, build_dir=build, always=True,
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=build, always=True,
                      log_file=build / "build.log")
         runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
                     results_xml=str(results), seed=SEED, log_file=log)
@@ -164,7 +166,7 @@ def run_reset(folder):
 
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", str(program), "-s", RESET_TOP, str(RESET_BENCH)]
-        + [str(RTL / f"{top}.sv") for top in BENCHES],
+        + [str(RTL / f"{top}.sv") for top in RESET_MODULES],
         capture_output=True, text=True,
     )
     (build / "build.log").write_text(compiled.stdout + compiled.stderr)

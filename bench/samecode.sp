@@ -1,6 +1,7 @@
 kasbb calibration of the whole circuit in one deck
 .include bench/fixture.spice
 .include bench/calibration.spice
+.include bench/port_idle.spice
 .options klu
 xdut inp inn outp outn testp testn vcm ibias short obs1 obs2 c0 c1 c2 c3 c4 c5 wide vdd 0 kasbb_channel
 

@@ -155,6 +155,18 @@ Pins
    * - mode_i[2:0], mode_q[2:0]
      - output
      - {short, obs2, obs1} of the I and the Q channel
+   * - code[5:0], done, restart_ack
+     - input
+     - result[5:0], done and restart_ack of kasbb_rctune, on clk
+   * - force_on, force_code[5:0]
+     - output
+     - to kasbb_rctune, high and the code from a force frame until a release frame
+   * - force_toggle
+     - output
+     - to kasbb_rctune, flips on every force and every release frame
+   * - restart
+     - output
+     - to kasbb_rctune, flips on every restart frame
 
 .. list-table:: kasbb_tune (one for the I/Q pair)
    :header-rows: 1
@@ -195,7 +207,10 @@ Pins
      - asynchronous reset, active low, released through two flops on clk; a calibration follows every release
    * - start
      - input
-     - a rising edge, synchronous to clk, starts a calibration
+     - from any clock domain, high for at least two clk periods; its rising edge, taken through two flops, starts a calibration
+   * - force_on, force_code[5:0], force_toggle, restart
+     - input
+     - from kasbb_testctl on sclk, each toggle taken through two flops
    * - cmp
      - input
      - from kasbb_tune
@@ -204,13 +219,19 @@ Pins
      - to kasbb_tune
    * - code[5:0]
      - output
-     - to c5..c0 of both channels, 100000 from reset, loaded only when done rises
+     - to c5..c0 of both channels, 100000 from reset, then the result loaded when done rises, or the forced code while forced
+   * - result[5:0]
+     - output
+     - to kasbb_testctl, the last calibration's code, 100000 from reset, loaded when done rises
+   * - restart_ack
+     - output
+     - to kasbb_testctl, follows restart on the clk edge at which that calibration starts
    * - done
      - output
-     - low from the start of a calibration until the code is loaded
+     - low from the start of a calibration until the result is loaded
    * - range
      - output
-     - set with done when the code is 0 or 63
+     - low from the start of a calibration, set with done when the result is 0 or 63
 
 Operating conditions
 --------------------
@@ -266,9 +287,9 @@ The tester measures a stage's offset with the input shorted and that stage obser
      - 10
      - outp/outn to testp/testn through 2 kohm
 
-A frame is 8 bits, sent MSB first on sdi while csn is low and sampled on rising sclk. csn and sdi pass the same two-flop synchroniser, and the frame is applied on the third rising sclk edge after csn rises. sclk must run at least four cycles with csn high after every frame and between frames. A frame of other than 8 bits, with a wrong key, with the reserved bit set or with observe 11 is dropped. Both mode registers then keep their values and the error bit is set until the next good frame.
+A mode frame is 8 bits, sent MSB first on sdi while csn is low and sampled on rising sclk. csn and sdi pass the same two-flop synchroniser, and the frame is applied on the third rising sclk edge after csn rises. sclk must run at least four cycles with csn high after every frame and between frames. A mode frame of other than 8 bits, with a wrong key or with observe 11 is dropped. Every register then keeps its value and the error bit is set until the next good frame. A frame with bit 3 set is a tuning frame (see Tuning frames).
 
-.. list-table:: Frame
+.. list-table:: Mode frame
    :header-rows: 1
 
    * - Bits
@@ -281,8 +302,8 @@ A frame is 8 bits, sent MSB first on sdi while csn is low and sampled on rising 
      - channel
      - 0 = I, 1 = Q
    * - 3
-     - reserved
-     - 0, else dropped
+     - tuning
+     - 0 for a mode frame
    * - 2
      - short
      - 1 = input short
@@ -300,11 +321,11 @@ A frame is 8 bits, sent MSB first on sdi while csn is low and sampled on rising 
      - 2:0
    * - Field
      - error
-     - 0
+     - forced
      - mode_q
      - mode_i
 
-The readback is loaded on falling sclk edges while csn is high and shifted out on falling edges while csn is low, so its MSB is valid when csn falls and the tester reads it on the first rising edge. It gives the state before the current frame.
+The readback is loaded on falling sclk edges while csn is high and shifted out on falling edges while csn is low, so its MSB is valid when csn falls and the tester reads it on the first rising edge. It gives the state before the current frame. This mode view is shown from reset and after every good mode frame. A read frame selects the tuning view instead (see Tuning frames).
 
 ::
 
@@ -317,12 +338,87 @@ The readback is loaded on falling sclk edges while csn is high and shifted out o
 
 csn and sdi change after a falling sclk edge and must settle within 20 ns of it. The tester samples sdo before the next rising edge.
 
+Tuning frames
+~~~~~~~~~~~~~
+
+A tuning frame lets a tester read the calibrated code, restart the calibration and force a code on both channels, for example to bin parts or to measure the corner at chosen codes. It has the key 101, bit 3 set and the channel bit 0, since one tuner serves both channels, and its command in bits 2:0. Force is the one 16-bit frame, whose second byte is {00, code[5:0]}. A tuning frame of any other length, with another key, with the channel bit set, with a reserved command or with the top bits of its second byte set is dropped and sets the error bit, which both views show.
+
+.. list-table:: Tuning frames
+   :header-rows: 1
+
+   * - Frame
+     - Bits
+     - Action
+   * - read
+     - 1010 1000
+     - the readback from the next frame on is the tuning view, until a mode frame
+   * - restart
+     - 1010 1001
+     - one calibration, as a rising edge of start
+   * - force
+     - 1010 1010, 00 c5..c0
+     - the code bus of both channels carries c5..c0 until release, while calibrations still run on the replica
+   * - release
+     - 1010 1011
+     - the code bus returns to the result of the last calibration
+   * - 1010 11xx
+     - 
+     - dropped, error set
+
+.. list-table:: Readback on sdo, tuning view
+   :header-rows: 1
+
+   * - Bit
+     - 7
+     - 6
+     - 5:0
+   * - Field
+     - error
+     - done
+     - code
+
+done reads 1 once the last calibration has finished. After a restart frame the port waits until kasbb_rctune has acknowledged the restart and then until done has been seen low and then high, so a poll right after a restart reads 0 at any sclk rate, even when the calibration before it ends just as the frame applies. code is the forced code while forced, read from the port's own register. Otherwise it is the result of kasbb_rctune as sampled on sclk, and done reads 1 only while two successive samples of it agree, so the port never shows a code that is changing, even when sclk is slower than a calibration started by the start pin. While done reads 0 the code reads 000000. forced, bit 6 of the mode view, is high from a force frame to a release frame.
+
+The port and the tuner run on unrelated clocks. Restart, force and release each flip a toggle that kasbb_rctune takes through two flops, and the forced code, steady in the port's register while its toggle crosses, is loaded on the synchronised toggle, so a second force without a release applies its own code. done, restart_ack and the result cross the other way through two flops each.
+
+.. list-table:: Tuning sequences, sclk at 10 MHz and clk at 16 MHz
+   :header-rows: 1
+
+   * - Step
+     - sclk periods
+     - clk periods
+   * - frame applied after csn rises
+     - 3
+     - 
+   * - restart, force or release reaches kasbb_rctune
+     - 
+     - 2 to 3
+   * - calibration, from its start to done
+     - 
+     - 140
+   * - done seen high by the port
+     - 3
+     - 
+   * - read after restart: done reads 1 on a poll started about 9.3 us after the restart frame
+     - 
+     - 
+   * - force: the code lines carry the forced code after the frame applies
+     - 
+     - 2 to 3
+   * - release: the code lines carry the result after the frame applies
+     - 
+     - 2 to 3
+
+To read the code after a restart, the tester sends the read frame once, then the restart frame, then read frames with four idle cycles between them until one shifts out done = 1 (at 10 MHz about eight polls of 1.2 us), whose code is the new result. To measure the corner at a chosen code, it sends a force frame and waits for the filter to settle on the new code (the code steps of the cmstart bench settle within 1 us), then measures, sends the next force frame for the next code and ends with a release frame. A read frame followed by any frame shows the forced code and the mode view shows forced = 1. The tune bench of every corner reads the calibrated code over sdo with a read frame and a second frame and then forces 101010 through d_cosim, with the RTL of both controllers in Verilator (rows tune_readback and tune_force).
+
+start may come from any clock domain. It passes two flops in kasbb_rctune, so a calibration begins on the third rising clk edge after start rises, and start must stay high for at least two clk periods and low for two before its next rising edge. rst_n resets both controllers. It returns both channels to normal mode, clears the force, the error and the tuning view, puts the code lines at 100000 at once and starts a calibration when it is released, so a reset of the test port also recalibrates the filter.
+
 RC tuning
 ---------
 
 kasbb_tune holds a replica of the filter's time constant, built of the filter's own parts. Its resistor is eleven res_high_po strips of the filter's 1.41 um width and head share (81.5 kohm at tt), and its capacitor is one kasbb_bank with the A and B units and two-way switches of stage 1's C1 half, with B always on as in the 1 MHz range. Its fixed parts hold 55 A and 56 B units against the filter's 57 and 57, and its node carries 150 fF of estimated bottom-plate and route load (metal3 at 12 aF/um2 under its units), as the stage networks carry theirs. The smaller fixed part takes in the comparator input and its kick on the threshold and leaves the search on the nearest code. Inverters make the gates of the second switches from trial[5:0]. The off switches leaked at most 4.2 nA from the replica node at ff and 85 C, 0.03 % of the charging current at the threshold, in a run made with the previous bank, whose switches were 4 % narrower. While charge is low, a CMOS driver holds the strip end at vss and a discharge switch shorts the replica capacitor. While charge is high, the driver charges the replica from vdd. A clocked comparator (resistor-loaded preamplifier, StrongARM latch and SR latch) compares the replica node with vdd/2 from a res_high_po divider on the rising edge of latch and holds its decision until the next one. cmp high means that the replica crossed vdd/2 within the 16 reference periods (1.000 us) between the rising edges of charge and latch, so the replica is too fast and the trial bit is kept. The comparison is ratiometric, so the supply drops out.
 
-kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the release of rst_n and on every rising edge of start. It raises en, then decides the trial bits from bit 5 down to bit 0.
+kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the release of rst_n, on every rising edge of start and on every restart frame of the test port. It raises en, then decides the trial bits from bit 5 down to bit 0.
 
 .. list-table:: Calibration sequence, in periods of the 16 MHz reference
    :header-rows: 1
@@ -363,7 +459,7 @@ kasbb_rctune runs on the SoC's 16 MHz reference. A calibration starts after the 
      - low
      - next bit set, the last one kept or cleared
 
-code[5:0] resets to mid-scale (100000) and loads the result only when done rises, so the filter never sees a trial code, at power-up or in a later calibration. done is low from the start of a calibration to its end. range is set with done when the result is 0 or 63. en falls with done, and the replica, the divider and the comparator then draw only leakage.
+code[5:0] resets to mid-scale (100000) and loads the result only when done rises, so the filter never sees a trial code, at power-up or in a later calibration. While a code is forced over the test port, code[5:0] holds it and calibrations update only the result. done is low from the start of a calibration to its end. range is cleared when a calibration starts and set with done when the result is 0 or 63. en falls with done, and the replica, the divider and the comparator then draw only leakage.
 
 .. list-table:: Tuning loop (tune bench run by signoff sim at tt, slow and fast)
    :header-rows: 1
@@ -392,6 +488,14 @@ code[5:0] resets to mid-scale (100000) and loads the result only when done rises
      - 0.003 uA
      - 0.002 uA
      - 0.22 uA
+   * - Code read over sdo minus the code on the bus, at -40, 27 and 85 C
+     - 0
+     - 0
+     - 0
+   * - Code on the bus after a force frame of 101010, at -40, 27 and 85 C
+     - 42
+     - 42
+     - 42
 
 The calibration takes 142 reference periods after the release of rst_n, 8.89 us at 16 MHz, at every corner. The code is fixed after calibration, while the resistors' temperature coefficient and the OTA keep moving the corner by about -0.055 %/K in both ranges (tt calibrated at 27 C gives 1.031 MHz at -40 C and 0.964 MHz at 85 C, and 2.079 and 1.924 MHz in the 2 MHz range). Calibrated at one end of the temperature range and used at the other, the corner stays within 0.937 to 1.071 MHz and 1.860 to 2.168 MHz at every corner (rows f3db_drift_low, f3db_drift_high, f3db_2m_drift_low and f3db_2m_drift_high). To hold 0.97 to 1.03 MHz and 1.94 to 2.06 MHz, the SoC restarts the calibration whenever the temperature has moved by 20 K since the last one, and 20 K move the corner by 1.1 %. Calibrated, the 1 MHz corner lies within 0.8 % of 1.000 MHz at the nine corner and temperature points, and the 2 MHz corner within 1.4 % of 2.000 MHz except at -40 C, where it reaches +1.7 % (tt) and +2.3 % (fast) but the temperature can only rise and the corner only fall. A restart changes the filter's code once, when done rises.
 

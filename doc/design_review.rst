@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, T1 to T8 from the review of the plan for the RC tuning loop, U1 to U5 from the review of the plan for the second range and the test access, and D1 and D2 from a designer's review of the built tuning loop. U1 and U4 belong to the test access, which is not built yet, so they stand open in signoff/pending.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, T1 to T8 from the review of the plan for the RC tuning loop, U1 to U5 from the review of the plan for the second range and the test access, D1 to D9 from a designer's review of the built tuning loop (D3 to D9 are its lesser findings), and V1 and V2 from the cocotb benches of the built tuning frames.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - U1
      - A frame applies three sclk edges after csn rises, and a restart lowers done two or three clk periods later, so a tester that reads right after a restart with four idle sclk cycles would read done = 1 and the old code.
      - breaks the read-after-restart and force-and-check steps
-     - Planned with the tuning frames of the test port: done in the tuning view is done and not busy, with busy set by the restart frame in the sclk domain and cleared once the synchronised done has been seen low and then high. The tuning frames are not built yet.
-     - open, listed in signoff/pending (tune_readback)
+     - done in the tuning view is done and not busy. busy is set by the restart frame in the sclk domain and cleared once the synchronised done has been seen low and then high after the tuner has acknowledged the restart (V1). The calibrated code is read from the result register, the forced code from its sclk register, never from the code bus, and the tuning view is {error, done, code}.
+     - cocotb benches: restart_poll of kasbb_testctl (a poll after exactly four idle cycles reads done = 0 at 100 ns and 1 us sclk, with the done of the tuner stub falling 0.1 to 15 us after the restart) and of both controllers (restart_poll, restart_poll_slow), force_read and force_release (the forced code on the next read), malformed_tuning and malformed_frames (error in the tuning view); fault testctl_busy_unset, caught by logic_bench; tune bench rows tune_readback and tune_force at every corner
    * - U2
      - An off C2 unit's inner node rested near 0.04 V while its plate swung 0.25 V a side on the output, so the node dipped below ground and its junction and off switch conducted. In the 2 MHz range every B unit is off at every code.
      - costs IM3 margin
@@ -170,8 +170,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - U4
      - A second force without a release gives no edge on a synchronised force level, and a code that crosses bit by bit can show any mix for one clk period.
      - wrong code on the channels
-     - Planned with the tuning frames: each force frame flips a toggle that crosses through two flops, and the clk side loads the code, steady in its sclk register, on the synchronised toggle. Not built yet.
-     - open, listed in signoff/pending (tune_readback)
+     - Each force and each release frame flips force_toggle, which kasbb_rctune takes through two flops, and on the synchronised toggle it loads force_on and force_code, steady in their sclk registers, and puts the code on the bus register in one edge.
+     - cocotb benches: force_twice and random_phases of kasbb_rctune (a second force loads its code on exactly the third clk edge, and the code bus moves to the one expected value on every edge), force_read of kasbb_testctl (the toggle flips again) and force_release of both controllers (a second force while forced, then release)
    * - U5
      - Split into 0.48 and 0.52 of the unit, the stage-2 C2 switch of 0.7 um becomes 0.34 and 0.36 um, under the kit's 0.42 um minimum width.
      - blocks the drawn bank
@@ -187,3 +187,48 @@ The plan was reviewed before design work by readers who saw only the requirement
      - fails the usable level
      - Two-way switches as in U2. The im3 rows also run at 85 C (im3_temperature, im3_2m at 27 and 85 C), and the datasheet restates the usable level from those runs.
      - im3_temperature, im3_2m
+   * - D3
+     - start entered kasbb_rctune with no synchroniser, so an edge near clk could be lost.
+     - wrong or missed calibration
+     - start passes two flops whose reset value is high, so a start held high through reset gives no edge, and a calibration begins on the third clk edge after start rises. The datasheet says that start may come from any clock domain and must stay high for two clk periods.
+     - cocotb benches: random_phases, restart and start_held of kasbb_rctune (start, restart, force_toggle and rst_n at random ps phases of clk, each action on exactly the third edge), start_pin of both controllers
+   * - D4
+     - range was not cleared when a calibration started, so it kept the flag of the calibration before.
+     - stale flag
+     - range is cleared on the edge at which a calibration begins and set with done.
+     - cocotb bench of kasbb_rctune (range 0 from the start to done in every calibration)
+   * - D5
+     - rst_n is shared with kasbb_testctl, so a reset of the test port also returns the channels to mid-scale and recalibrates.
+     - surprises a tester
+     - Kept, and stated in the datasheet under Tuning frames.
+     - reset test (rst_n while forced and in every tuning frame: code at 100000 at once and one calibration after the release), reset_in_frame of both controllers
+   * - D6
+     - The netlist comment put the comparator threshold within 0.13 mV of vdd/2, while it sits 0.64 to 1.16 mV above it at the latch.
+     - wrong comment, a timing effect of 0.1 to 0.15 %
+     - The comment in spice/kasbb_tune.spice gives the range measured on the built replica (0.4 to 1.6 mV), which the replica's centring absorbs.
+     - tune and ac benches, f3db_tuned at every corner and temperature
+   * - D7
+     - During a search a dropped trial bit left its replica unit's inner node at about -0.6 V.
+     - junction conduction in the replica
+     - The two-way switch of U2 ties an off unit's inner node to its own plate, in the replica as in the filter. The inner-node probe was not run again.
+     - tune and ac benches, f3db_tuned at every corner and temperature
+   * - D8
+     - Off units' junctions weighed about four times more in the replica than in the filter's C1, a tracking term of about 0.4 % between codes 8 and 52.
+     - costs tracking budget
+     - The two-way switch of U2 gives every off unit the same junctions in the replica and in the filter, and the replica copies the stage-1 C1 A and B units.
+     - f3db_tuned at every corner and temperature, f3db_tuned_mismatch, make crossed (0.996 to 1.009 MHz, doc/crossed.rst)
+   * - D9
+     - The two codes that the transistor corner adds come from the kit's poly-CD term, which moves res_high_po by 0.78 % with the FET corner, so the bank must cover them.
+     - bank range
+     - The bank has 57 fixed units at the nominal value over 82 (0.695 to 1.463), which gives codes 2 to 60 at every crossed corner.
+     - tune_code_margin at every corner and at -40 and 85 C, make crossed (doc/crossed.rst)
+   * - V1
+     - A restart frame that applied within one sclk period after a running calibration raised done let busy count that calibration's low and high, so a poll five idle cycles later read done = 1 with the previous result.
+     - a stale code on the readback
+     - kasbb_rctune returns restart_ack, its synchronised restart toggle, which flips on the edge at which the calibration begins and done falls, and busy counts done only once restart_ack, taken through two sclk flops, equals the restart toggle (doc/failures.rst).
+     - cocotb benches: restart_at_done of kasbb_testctl and restart_after_done of both controllers, each failing on the first build
+   * - V2
+     - The readback took the result straight from the clk domain. A calibration from the start pin sets no busy, and below about 230 kHz of sclk done_sync can stay high through it, so the readback could load the result as it changed.
+     - a passing code on the readback
+     - The result passes two sclk flops and a third holds the previous sample. done reads 1 only while the two agree, and the code is read from the flops (doc/failures.rst).
+     - cocotb bench: start_pin_slow of kasbb_testctl, failing on the first build

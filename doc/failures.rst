@@ -153,3 +153,13 @@ Model bench lost the OTA's operating point at one box point
 -----------------------------------------------------------
 
 In ``make sweep`` the model bench's open-loop OTA deck lost its operating point at tt, 1.62 V and 27 C, with gmin stepping as well as with source stepping, so that point of doc/sweep.rst has no model figure. The signed-off corners and the other 26 box points converged. It is not mended. The channel decks at the same point converged (ac bench, 1.994 MHz in the 2 MHz range).
+
+Poll read the old code after a late restart
+-------------------------------------------
+
+In the first build of the tuning frames, busy cleared once the synchronised done had been seen low and then high after a restart frame. The cocotb benches of kasbb_testctl and of both controllers applied a restart frame within one sclk period after a running calibration raised done. done_sync was still low from that calibration, so busy counted its low and cleared on its high, and a poll five idle cycles later read done = 1 with the previous result (01111100 where 00000000 was due, in restart_after_done). kasbb_rctune now returns restart_ack, its synchronised restart toggle, which flips on the edge at which the calibration begins and done falls. busy counts done only once restart_ack, taken through two sclk flops, equals the restart toggle. restart_at_done and restart_after_done fail on the first build and pass on the fix.
+
+Code read straight from the clk domain
+--------------------------------------
+
+The first readback took the result from kasbb_rctune as it stood at the falling sclk edge that loaded it, qualified only by done_sync and busy. A calibration from the start pin sets no busy, and with sclk slower than about 230 kHz the two done flops can miss its low, so done_sync stayed high while the result changed and the readback could load it as it moved. The result now passes two sclk flops and a third holds the previous sample, done reads 1 only while those two agree, and the code is read from the flops. start_pin_slow, which ends such calibrations from 1 ns to 3 us before the loading edge at a 50 kHz sclk, fails 12 checks on the first build and none on the fix.

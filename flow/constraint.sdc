@@ -4,8 +4,10 @@ create_clock -name clk -period 62.5 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# The controller and the tuner share no signal but rst_n, whose release the
-# tuner takes through its own two flops, so the clocks are timed apart.
+# Every signal between the controllers is a toggle taken through two flops or a
+# word that is steady while its toggle or done crosses (force_code, the result),
+# and the tuner takes the release of rst_n through its own two flops, so the
+# clocks are timed apart.
 set_clock_groups -asynchronous -group sclk -group clk
 
 # port loads

@@ -20,8 +20,19 @@ module kasbb_control (
   output logic       range
 );
 
-  kasbb_testctl controller (.rst_n, .sclk, .csn, .sdi, .sdo, .mode_i, .mode_q);
+  // between the controllers: the toggles and the force word cross into clk,
+  // and the result, done and restart_ack cross into sclk
+  logic       force_on, force_toggle, restart, restart_ack;
+  logic [5:0] force_code, result;
 
-  kasbb_rctune tuner (.clk, .rst_n, .start, .cmp, .en, .charge, .latch, .trial, .code, .done, .range);
+  kasbb_testctl controller (
+    .rst_n, .sclk, .csn, .sdi, .sdo, .mode_i, .mode_q, .code(result), .done, .restart_ack,
+    .force_on, .force_code, .force_toggle, .restart
+  );
+
+  kasbb_rctune tuner (
+    .clk, .rst_n, .start, .cmp, .force_on, .force_code, .force_toggle, .restart, .restart_ack,
+    .en, .charge, .latch, .trial, .code, .result, .done, .range
+  );
 
 endmodule

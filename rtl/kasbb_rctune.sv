@@ -7,13 +7,24 @@ module kasbb_rctune #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  // start may come from any clock domain; a calibration starts on its rising edge
   input  logic       start,
   input  logic       cmp,
+  // from kasbb_testctl on sclk: force_on and force_code are steady whenever
+  // force_toggle flips, and restart flips once for each restart frame
+  input  logic       force_on,
+  input  logic [5:0] force_code,
+  input  logic       force_toggle,
+  input  logic       restart,
+  // follows restart on the edge at which that calibration begins
+  output logic       restart_ack,
   output logic       en,
   output logic       charge,
   output logic       latch,
   output logic [5:0] trial,
+  // code drives the banks: the forced code while forced, else the result
   output logic [5:0] code,
+  output logic [5:0] result,
   output logic       done,
   output logic       range
 );
@@ -42,18 +53,69 @@ module kasbb_rctune #(
     end
   end
 
-  // a calibration starts once after reset and on every rising edge of start
-  logic started, start_seen;
-  wire  begin_run = !started || (start && !start_seen);
+  // Start, restart and force_toggle each pass two flops before their edge is
+  // taken. Start resets high, so a start held high through reset gives no edge.
+  logic start_meta, start_sync, start_seen;
+  logic restart_meta, restart_sync, restart_seen;
+  logic toggle_meta, toggle_sync, toggle_seen;
+
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      start_meta   <= 1'b1;
+      start_sync   <= 1'b1;
+      start_seen   <= 1'b1;
+      restart_meta <= 1'b0;
+      restart_sync <= 1'b0;
+      restart_seen <= 1'b0;
+      toggle_meta  <= 1'b0;
+      toggle_sync  <= 1'b0;
+      toggle_seen  <= 1'b0;
+    end else begin
+      start_meta   <= start;
+      start_sync   <= start_meta;
+      start_seen   <= start_sync;
+      restart_meta <= restart;
+      restart_sync <= restart_meta;
+      restart_seen <= restart_sync;
+      toggle_meta  <= force_toggle;
+      toggle_sync  <= toggle_meta;
+      toggle_seen  <= toggle_sync;
+    end
+  end
+
+  assign restart_ack = restart_seen;
+
+  // a calibration starts once after reset, on a rising edge of start and on
+  // every restart frame
+  logic started;
+  wire  begin_run = !started || (start_sync && !start_seen) || restart_sync != restart_seen;
+
+  // The force word has been steady in its sclk register for two periods when
+  // the synchronised toggle arrives, so all of it loads on the same edge.
+  wire  load_force = toggle_sync != toggle_seen;
+  logic forced;
+  logic [5:0] forced_code;
+
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      forced      <= 1'b0;
+      forced_code <= MID_SCALE;
+    end else if (load_force) begin
+      forced      <= force_on;
+      forced_code <= force_code;
+    end
+  end
 
   state_t     state;
   logic [4:0] count;
   logic [2:0] position;
 
+  wire [5:0] decided = {trial[5:1], cmp};
+  wire       finishing = !begin_run && state == DECIDING && position == 3'd0;
+
   always_ff @(posedge clk or negedge reset_sync) begin
     if (!reset_sync) begin
       started    <= 1'b0;
-      start_seen <= 1'b0;
       state      <= IDLE;
       count      <= 5'd0;
       position   <= 3'd5;
@@ -61,12 +123,11 @@ module kasbb_rctune #(
       charge     <= 1'b0;
       latch      <= 1'b0;
       trial      <= MID_SCALE;
-      code       <= MID_SCALE;
+      result     <= MID_SCALE;
       done       <= 1'b0;
       range      <= 1'b0;
     end else begin
-      started    <= 1'b1;
-      start_seen <= start;
+      started <= 1'b1;
 
       if (begin_run) begin
         state    <= SETTLING;
@@ -77,6 +138,7 @@ module kasbb_rctune #(
         latch    <= 1'b0;
         trial    <= MID_SCALE;
         done     <= 1'b0;
+        range    <= 1'b0;
       end else begin
         case (state)
           SETTLING, DISCHARGING:
@@ -115,11 +177,11 @@ module kasbb_rctune #(
               state    <= DISCHARGING;
               count    <= 5'(DISCHARGE - 1);
             end else begin
-              state <= IDLE;
-              en    <= 1'b0;
-              done  <= 1'b1;
-              code  <= {trial[5:1], cmp};
-              range <= {trial[5:1], cmp} == 6'd0 || {trial[5:1], cmp} == 6'd63;
+              state  <= IDLE;
+              en     <= 1'b0;
+              done   <= 1'b1;
+              result <= decided;
+              range  <= decided == 6'd0 || decided == 6'd63;
             end
           end
 
@@ -127,6 +189,17 @@ module kasbb_rctune #(
         endcase
       end
     end
+  end
+
+  // The code bus is a register of its own, so it moves once, at done or when a
+  // force or release arrives, and never carries a trial code.
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync)
+      code <= MID_SCALE;
+    else if (load_force ? force_on : forced)
+      code <= load_force ? force_code : forced_code;
+    else
+      code <= finishing ? decided : result;
   end
 
 endmodule

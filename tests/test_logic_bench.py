@@ -73,10 +73,14 @@ def test_bench_tests_of_the_benches(module, expected):
 def test_every_toplevel_has_its_bench_and_the_reset_test():
     reset = logic.RESET_BENCH.read_text()
     assert f"module {logic.RESET_TOP};" in reset
-    assert len(logic.BENCHES) == 2
+    assert len(logic.BENCHES) == 3
     for top, module in logic.BENCHES.items():
         assert f"module {top} " in (logic.RTL / f"{top}.sv").read_text()
         assert (logic.LOGIC / f"{module}.py").is_file()
+        for below in logic.MODULES.get(top, []):
+            assert below in logic.BENCHES
+    assert sorted(logic.RESET_MODULES) == sorted(set(logic.BENCHES) - set(logic.MODULES))
+    for top in logic.RESET_MODULES:
         assert f"\n  {top} " in reset
 
 

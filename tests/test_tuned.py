@@ -16,7 +16,7 @@ FAKE_NGSPICE = """#!/usr/bin/env python3
 import os, sys
 deck = sys.argv[-1].removesuffix(".sp")
 text = open(sys.argv[-1]).read()
-if deck != "tune":
+if deck != "tuner":
     assert "set code = " + os.environ.get("FAKE_CODE", "") in text, "no code in the channel deck"
     lost = os.environ.get("FAKE_LOST", "")
     if lost == "both" or lost == "source" and "set homotopy = ( 1 0 1 0 1u 0 )" in text:
@@ -123,7 +123,7 @@ def first_instance(path):
 
 @pytest.mark.parametrize("deck", ["bench/ac.sp", "bench/noise.sp", "model/decks/channel.sp"])
 def test_channel_deck_places_the_tuner_first_as_the_tuner_deck_does(tmp_path, deck):
-    tuner = command.write_deck(command.TUNER_DECK, tmp_path / "tune.sp", "h", "n")
+    tuner = command.write_deck(command.TUNER_DECK, tmp_path / "tuner.sp", "h", "n")
     channel = command.write_deck(ROOT / deck, tmp_path / "channel.sp", "h", "n", control=["set code = 5"])
     assert first_instance(channel) == first_instance(tuner)
     assert first_instance(tuner).split()[-1] == "kasbb_tune"
@@ -152,7 +152,7 @@ def test_clean_log_has_no_fault():
 
 @pytest.mark.parametrize("value, code", [(23.0, 23), (0.0, 0), (63.0, 63)])
 def test_tuned_code_is_read(value, code):
-    assert command.tuned_code({"code": value}, "tune.sp") == code
+    assert command.tuned_code({"code": value}, "tuner.sp") == code
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -163,7 +163,7 @@ def test_tuned_code_is_read(value, code):
 ])
 def test_bad_tuned_code_fails(figures, message):
     with pytest.raises(BenchError, match=message):
-        command.tuned_code(figures, "tune.sp")
+        command.tuned_code(figures, "tuner.sp")
 
 
 # runs through a stand-in for ngspice
@@ -193,28 +193,28 @@ NOISE_OUT = "vn_in_uv = 30.25|vn_out_uv = 114.5|vn_in_2m_uv = 42.28|vn_out_2m_uv
 
 
 def test_tuned_prints_the_code_and_every_figure(fake):
-    fake |= {"FAKE_TUNE": "code = 41|code_margin_lsb = 22|", "FAKE_CODE": "41",
+    fake |= {"FAKE_TUNER": "code = 41|code_margin_lsb = 22|", "FAKE_CODE": "41",
              "FAKE_NOISE": "vn_in_uv          =  3.0e+01|" + NOISE_OUT}
     result = run_tuned(fake, "noise")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["code = 41", "vn_in_uv = 30.25", "vn_out_uv = 114.5",
                                           "vn_in_2m_uv = 42.28", "vn_out_2m_uv = 162.9"]
     run = Path(fake["SIGNOFF_DIR"])
-    assert (run / "tune.log").is_file() and (run / "noise.log").is_file()
+    assert (run / "tuner.log").is_file() and (run / "noise.log").is_file()
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"FAKE_TUNE": "error: calibration not done at the end of the transient|"}, "tune.sp: error: calibration"),
-    ({"FAKE_TUNE": "code_margin_lsb = 22|"}, "no value for code"),
-    ({"FAKE_TUNE": "code = 70|"}, "not an integer from 0 to 63"),
-    ({"FAKE_EXIT_TUNE": "1"}, "ngspice exited with 1"),
+    ({"FAKE_TUNER": "error: calibration not done at the end of the transient|"}, "tuner.sp: error: calibration"),
+    ({"FAKE_TUNER": "code_margin_lsb = 22|"}, "no value for code"),
+    ({"FAKE_TUNER": "code = 70|"}, "not an integer from 0 to 63"),
+    ({"FAKE_EXIT_TUNER": "1"}, "ngspice exited with 1"),
     ({"FAKE_NOISE": NOISE_OUT.replace("vn_in_2m_uv = 42.28|", "")}, "no value for vn_in_2m_uv"),
     ({"FAKE_NOISE": NOISE_OUT + " meas noise x when y=1 fall=1 failed!|"}, "failed!"),
     ({"FAKE_NOISE": NOISE_OUT + "Error: no such vector inoise_total|"}, "no such vector"),
     ({"FAKE_EXIT_NOISE": "2"}, "ngspice exited with 2"),
 ])
 def test_tuned_fails_on_a_bad_run(fake, changes, message):
-    fake |= {"FAKE_TUNE": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT} | changes
+    fake |= {"FAKE_TUNER": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT} | changes
     result = run_tuned(fake, "noise")
     assert result.returncode != 0
     assert message in result.stderr
@@ -249,7 +249,7 @@ def test_tuned_with_empty_netlist_fails(fake):
 
 @pytest.mark.parametrize("exit_code", ["0", "1"])
 def test_deck_that_loses_an_operating_point_runs_again_with_gmin_stepping(fake, exit_code):
-    fake |= {"FAKE_TUNE": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT, "FAKE_LOST": "source",
+    fake |= {"FAKE_TUNER": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT, "FAKE_LOST": "source",
              "FAKE_LOST_EXIT": exit_code}
     result = run_tuned(fake, "noise")
     assert result.returncode == 0, result.stderr
@@ -262,7 +262,7 @@ def test_deck_that_loses_an_operating_point_runs_again_with_gmin_stepping(fake, 
 
 
 def test_deck_that_loses_it_both_ways_fails(fake):
-    fake |= {"FAKE_TUNE": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT, "FAKE_LOST": "both"}
+    fake |= {"FAKE_TUNER": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT, "FAKE_LOST": "both"}
     result = run_tuned(fake, "noise")
     assert result.returncode != 0
     assert "an operating point was lost" in result.stderr
@@ -270,7 +270,7 @@ def test_deck_that_loses_it_both_ways_fails(fake):
 
 
 def test_other_faults_get_no_second_run(fake):
-    fake |= {"FAKE_TUNE": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT + "Error: no such vector x|"}
+    fake |= {"FAKE_TUNER": "code = 41|", "FAKE_CODE": "41", "FAKE_NOISE": NOISE_OUT + "Error: no such vector x|"}
     result = run_tuned(fake, "noise")
     assert result.returncode != 0
     assert "runs again" not in result.stderr

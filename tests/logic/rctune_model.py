@@ -10,6 +10,9 @@ CHARGE = 16
 DISCHARGE = 4
 # periods from the rising edge of latch to the decision
 DECIDE = 2
+# edges that start, restart, force_toggle and the rst_n release spend in their
+# two flops, so that the edge after them takes the change
+SYNC = 2
 # periods from the start of a calibration to done
 CALIBRATION = SETTLE + BITS * (CHARGE + DECIDE) + (BITS - 1) * DISCHARGE
 

@@ -1,0 +1,4 @@
+* serial port idle
+vsclk sclk 0 0
+vcsn csn 0 {vdd}
+vsdi sdi 0 0

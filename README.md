@@ -12,6 +12,7 @@ kasbb is the baseband channel-select filter of a zero-IF receiver for a 2.4 GHz 
  ibias (10 uA) ─ kasbb_bias ─ 10 uA to each OTA, vcm = 0.3 vdd
  short, obs1, obs2 from kasbb_testctl (mode_i or mode_q), set over rst_n, sclk, csn, sdi, sdo
  c5..c0 of both channels from kasbb_rctune code[5:0] (clk 16 MHz, rst_n, start, done, range)
+ kasbb_testctl ── force_on, force_code[5:0], force_toggle, restart ──► kasbb_rctune ── result[5:0], done ──► kasbb_testctl
    kasbb_rctune ── en, charge, latch, trial[5:0] ──► kasbb_tune (replica RC, clocked comparator) ── cmp ──►
 ```
 
@@ -58,6 +59,8 @@ The tuning loop and the 2 MHz range have rows of the project's own in signoff/ka
 | im3_temperature, 1 MHz range at 85 C, every corner | -60 dBc | -75.8 dBc (slow), -83.6 dBc (tt), -86.5 dBc (fast) | im3 |
 | tune_code_margin, every corner and at -40 and 85 C | 2 LSB | 3 LSB (code 3 at slow and 85 C) | tune |
 | tune_time, rst_n to done | 10 us | 8.89 us | tune |
+| tune_readback, code read over sdo after calibration minus the code on the bus, every corner and at -40 and 85 C | 0 | 0 | tune |
+| tune_force, code on the bus after a force frame of 101010 minus 42, every corner and at -40 and 85 C | 0 | 0 | tune |
 | comparator_offset, sigma of 30 samples at tt | 1.5 mV | 1.21 mV | comparator |
 
 The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63 in both ranges. The settling figure is the worst of four rail cases, a power-up from 0 V, two steps of the code from mid-scale to either end and two toggles of wide while the channel runs. vcm itself needs 9.3 us at tt and 10.2 us at slow after a 5 us supply ramp to come within 10 mV, which the cmstart bench prints as vcm_startup_us. The offset, testmode, ota and supply benches run at mid-scale, because the code sets capacitors only and moves no DC figure. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw, and each bank unit and switch draws its own mismatch too. The bank added many devices ahead of the OTAs in the netlist, so the fixed seeds now draw other values for the OTAs than before, which moved the offset sigma from 1.02 to 1.16 mV and the worst test-pin sample at fast on 1.62 V from 41 to 82 uV. The OTA gain row also holds alone on the extracted OTA in `signoff run signoff/kasbb_ota.toml` (80.1 dB at fast). The testmode bench takes short, obs1 and obs2 from kasbb_testctl itself through d_cosim. With an ideal OTA the model would give 1.040 MHz at tt, 4.2 % above the transistors, so the OTA's measured open loop (two poles and a zero fitted to its AC response) enters the equations. With the two-way unit switches the IM3 at tt is back at the fixed-capacitor figure (-85.4 dBc in both eras), and at slow it is set by the output swing, as before the banks. At slow and 85 C (code 3) a run with ideal switches in the banks gives -75.80 dBc against -75.82 dBc with the kit's devices (a run outside CI).
@@ -66,15 +69,15 @@ The two controllers are judged apart from the analog corners, in the extracted r
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Failed checks, cocotb benches of kasbb_testctl (1695 checks) and kasbb_rctune (24,822 checks) and reset test of both (867 checks) | 0 | 0 | logic |
+| Failed checks, cocotb benches of kasbb_testctl (17,226 checks), kasbb_rctune (36,003 checks) and both in kasbb_control (1,839 checks), and reset test of both (1,374 checks) | 0 | 0 | logic |
 | Outputs unknown after reset | 0 | 0 | logic |
-| Setup slack, worst of slow and fast, 5 % derate | 0 ns | 0.714 ns (slow, clk) | flow |
-| Hold slack, worst of slow and fast, 5 % derate | 0 ns | 0.095 ns (fast, reset removal) | flow |
+| Setup slack, worst of slow and fast, 5 % derate | 0 ns | 0.680 ns (slow, clk) | flow |
+| Hold slack, worst of slow and fast, 5 % derate | 0 ns | 0.145 ns (fast, reset removal) | flow |
 | Violations after detailed routing | 0 | 0 | flow |
 
-The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.sv, 269 cells, 3,263 um2 of cells) with sclk at 10 MHz and clk at 16 MHz as asynchronous clocks. charge and latch must reach their pins within 3 ns of the clock edge, which sets the setup slack.
+The flow places kasbb_testctl and kasbb_rctune side by side (rtl/kasbb_control.sv, 463 cells, 5,934 um2 of cells) with sclk at 10 MHz and clk at 16 MHz as asynchronous clocks. charge and latch must reach their pins within 3 ns of the clock edge, which sets the setup slack. The controllers are joined by the tuning frames of the test port: kasbb_testctl sends force_on, force_code[5:0], force_toggle and restart to kasbb_rctune, which returns result[5:0], done and restart_ack. Every toggle and level crosses through two flops, and the force word and the result are read only while their toggle or two agreeing samples show them steady (datasheet, Tuning frames). The benches drive csn, sdi, start and rst_n at random phases of both clocks with fixed seeds. The cocotb bench of both controllers runs the tester's sequences against the behavioural replica: a restart and a poll after exactly four idle cycles, which reads done = 0, a force and a read of the forced code, a second force while forced, a release, every malformed tuning frame and a reset in the middle of each.
 
-Seven planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin), range_bfixed_on_wide (kasbb_range drives B's fixed part from wide instead of its inversion, so that part is off in the 1 MHz range and on in the 2 MHz range, caught by range_ratio) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
+Eight planted faults are checked in the extracted run and in signoff/kasbb_ota.toml: cmfb_inputs_swapped (error amplifier gates swapped in schematic and drawing, caught by cmfb_settle), stage2_r1_r3_swapped (stage 2's R1 and R3 wiring swapped, so the model, which takes each value by instance name, no longer agrees with the transistors, caught by model_f3db), testctl_key_110 (the key compared as 110, caught by logic_bench), testctl_busy_unset (a restart frame leaves busy low, so a poll right after a restart reads the done and the code of the calibration before it, caught by logic_bench), rctune_keep_on_low (the trial bit kept when cmp is low, caught by logic_bench), tune_comparator_swapped (the comparator inputs of kasbb_tune swapped, which drives the code to an end of the bank, caught by tune_code_margin), range_bfixed_on_wide (kasbb_range drives B's fixed part from wide instead of its inversion, so that part is off in the 1 MHz range and on in the 2 MHz range, caught by range_ratio) and pair_well_on_vdd (the pair's well strapped to vdd in the drawing, caught by lvs).
 
 `make sweep` runs the model bench and the ac bench, each with its own calibration, over the whole box of process, supply and temperature, and the im3 bench against the tone level at slow, -40 and 85 C. `make crossed` runs the channel benches and the tune bench at eight corners that cross process, supply, temperature and the passives (bench/crossed.toml). Neither is part of CI, and their results are in doc/sweep.rst and doc/crossed.rst. At the crossed corners the tuned corner stays within 0.996 to 1.009 MHz and 1.972 to 2.046 MHz, and the code within 2 to 60, so the bank keeps 2 LSB at every crossing. Over the box the tuned corner stays within 0.996 to 1.009 MHz and 1.972 to 2.046 MHz on transistors, and the supply moves it by at most 0.4 %. One box point (tt, 1.62 V, 27 C) has no model figure, because the model bench's OTA deck lost its operating point there, and its ac run reads 1.994 MHz in the 2 MHz range. IM3 stays below -60 dBc at slow up to 0.75 Vppd a tone in both ranges at -40 and 85 C, and the output clips at 0.9 Vppd at 85 C.
 
@@ -99,7 +102,7 @@ make test    # pytest, the GDS, signoff run on both configurations, then the ope
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop, the 2 MHz range and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The list holds no failing row now, only the parts of the test access to the tuning code and the drawn stage networks, which are not built yet.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop, the 2 MHz range and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The list holds no failing row now, only the drawn stage networks, which are not built yet.
 
 ## Build notes
 
