@@ -165,7 +165,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - U3
      - CI took about 37 minutes on 8 cores and about 300 CPU-minutes with 53 whole-channel calibration transients, beyond the 120-minute limit on a 2-core machine.
      - misses the CI time
-     - The ac, noise and model benches calibrate in a tuner deck of their own (about 10 s) and then run the channel deck at its code, with kasbb_tune placed first in both decks so that a sample draws the same values. Each point calibrates once for both ranges, the drift and the noise of both ranges. Operating points go straight to source stepping. testmode runs with 100 ns steps on KLU, cmstart with 50 ns steps on KLU, and the loop bench at 20 points a decade from 100 kHz, with one stage's differential loop and the other stage's common-mode loop in one run. The im3 bench keeps the whole circuit in one deck. A clean-clone run took 19.8 minutes on 8 cores and 133 CPU-minutes of simulation (doc/records.rst shows the same codes both ways).
+     - The ac, noise and model benches calibrate in a tuner deck of their own (about 10 s) and then run the channel deck at its code, with kasbb_tune placed first in both decks so that a sample draws the same values. Each point calibrates once for both ranges, the drift and the noise of both ranges. Operating points go straight to source stepping. testmode runs with 100 ns steps on KLU, cmstart with 50 ns steps on KLU, and the loop bench at 20 points a decade from 100 kHz, with one stage's differential loop and the other stage's common-mode loop in one run. The im3 bench keeps the whole circuit in one deck. The clean-clone run of the release with the tuning frames took 23.6 minutes on 8 cores, 155 CPU-minutes of user time and 160 minutes of simulation runs (doc/records.rst shows the same codes both ways).
      - .ci/run on a clean clone, CPU table in the README
    * - U4
      - A second force without a release gives no edge on a synchronised force level, and a code that crosses bit by bit can show any mix for one clk period.
