@@ -142,7 +142,7 @@ With source stepping as the only homotopy, the ac bench lost the operating point
 Typical table took 49 minutes
 -----------------------------
 
-``make run`` took 49 minutes in a fresh clone and printed nothing until its table, because it ran the benches one after another with every mismatch sample. It now runs them side by side under one cap of cores, prints a line as each ends and takes the mismatch rows from 5 samples or none, which its table says. On 8 cores it took 5.2 minutes for this release. The longest bench is an im3 run of about 5 minutes, half of it the calibration of the whole circuit in one deck.
+``make run`` took 49 minutes in a fresh clone and printed nothing until its table, because it ran the benches one after another with every mismatch sample. It now runs them side by side under one cap of cores, prints a line as each ends and takes the mismatch rows from 5 samples or none, which its table says. On 8 cores it took 5.2 minutes for the release with the 2 MHz range. The longest bench is an im3 run of about 5 minutes, half of it the calibration of the whole circuit in one deck.
 
 Faults rerun one corner after another
 -------------------------------------
