@@ -399,9 +399,9 @@ The port and the tuner run on unrelated clocks. Restart, force and release each 
    * - done seen high by the port
      - 3
      - 
-   * - read after restart: done reads 1 on a poll started about 9.3 us after the restart frame
-     - 
-     - 
+   * - read after restart: done reads 1 from the sum of the rows above, 9.2 us after the frame applies
+     - 3
+     - 143
    * - force: the code lines carry the forced code after the frame applies
      - 
      - 2 to 3
@@ -409,7 +409,7 @@ The port and the tuner run on unrelated clocks. Restart, force and release each 
      - 
      - 2 to 3
 
-To read the code after a restart, the tester sends the read frame once, then the restart frame, then read frames with four idle cycles between them until one shifts out done = 1 (at 10 MHz about eight polls of 1.2 us), whose code is the new result. To measure the corner at a chosen code, it sends a force frame and waits for the filter to settle on the new code (the code steps of the cmstart bench settle within 1 us), then measures, sends the next force frame for the next code and ends with a release frame. A read frame followed by any frame shows the forced code and the mode view shows forced = 1. The tune bench of every corner reads the calibrated code over sdo with a read frame and a second frame and then forces 101010 through d_cosim, with the RTL of both controllers in Verilator (rows tune_readback and tune_force).
+To read the code after a restart, the tester sends the read frame once, then the restart frame, then read frames with four idle cycles between them until one shifts out done = 1 (at 10 MHz about eight polls of 1.2 us), whose code is the new result. To measure the corner at a chosen code, it sends a force frame and ignores the signal path for 1 us after the code lines change, as after a calibration (see Limits of use), then measures, sends the next force frame for the next code and ends with a release frame. A read frame followed by any frame shows the forced code and the mode view shows forced = 1. The tune bench of every corner reads the calibrated code over sdo with a read frame and a second frame and then forces 101010 through d_cosim, with the RTL of both controllers in Verilator (rows tune_readback and tune_force).
 
 start may come from any clock domain. It passes two flops in kasbb_rctune, so a calibration begins on the third rising clk edge after start rises, and start must stay high for at least two clk periods and low for two before its next rising edge. rst_n resets both controllers. It returns both channels to normal mode, clears the force, the error and the tuning view, puts the code lines at 100000 at once and starts a calibration when it is released, so a reset of the test port also recalibrates the filter.
 

@@ -205,7 +205,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - D6
      - The netlist comment put the comparator threshold within 0.13 mV of vdd/2, while it sits 0.64 to 1.16 mV above it at the latch.
      - wrong comment, a timing effect of 0.1 to 0.15 %
-     - The comment in spice/kasbb_tune.spice gives the range measured on the built replica (0.4 to 1.6 mV), which the replica's centring absorbs.
+     - The comment in spice/kasbb_tune.spice gives 0.4 to 1.6 mV over the corners, which the replica's centring absorbs.
      - tune and ac benches, f3db_tuned at every corner and temperature
    * - D7
      - During a search a dropped trial bit left its replica unit's inner node at about -0.6 V.

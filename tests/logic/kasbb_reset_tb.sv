@@ -309,6 +309,15 @@ module kasbb_reset_tb;
     check_count({label, ", calibrations since release"}, runs, 1);
   endtask
 
+  // rst_n rises in a cycle of sclk, and one calibration follows
+  task automatic release_in_cycle(string label);
+    runs = 0;
+    reset_in_cycle(1'b1);
+    idle(GAP);
+    check_controller_reset({label, ", released"});
+    after_release(label);
+  endtask
+
   // rst_n falls while bit split is clocked in, and the rest of the frame is clocked in reset
   task automatic reset_in_frame(string label, logic [15:0] bits, int length, int split);
     clock_in(bits, 0, split);
@@ -320,11 +329,7 @@ module kasbb_reset_tb;
     clock_in(bits, split + 1, length);
     idle(1);
     check_reset({label, ", in reset, frame ended"});
-    runs = 0;
-    reset_in_cycle(1'b1);
-    idle(GAP);
-    check_controller_reset({label, ", released"});
-    after_release(label);
+    release_in_cycle(label);
   endtask
 
   // rst_n falls a number of sclk cycles after a restart frame applies, and with none
@@ -336,11 +341,7 @@ module kasbb_reset_tb;
     reset_in_cycle(1'b0);
     idle(1);
     check_reset({label, ", in reset"});
-    runs = 0;
-    reset_in_cycle(1'b1);
-    idle(GAP);
-    check_controller_reset({label, ", released"});
-    after_release(label);
+    release_in_cycle(label);
   endtask
 
   task automatic reset_tuner(int offset);

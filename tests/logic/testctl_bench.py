@@ -370,6 +370,15 @@ class Bench:
         self.check(f"{label}, ready within {POLLS} polls", True, samples is not None)
         return first, samples, restarted
 
+    # the code read once ready comes from a calibration begun after the restart
+    def check_result(self, label, samples, restarted):
+        if samples is None:
+            return
+        finished = self.tuner.finished
+        self.check(f"{label}, calibration begun after the restart and finished", True,
+                   bool(finished) and finished[-1][0] > restarted)
+        self.check(f"{label}, code when ready", code_text(self.tuner.code), samples[2:])
+
 
 async def started(dut, seed=SEED, tuner=Tuner):
     bench = Bench(dut, seed, tuner)
@@ -529,23 +538,14 @@ async def restart_poll(dut):
             label = f"sclk {period} ns, restart {index}, done falls {fall[0] // 1000} to {fall[1] // 1000} ns after"
             first, samples, restarted = await bench.restart_and_poll(label)
             bench.check(f"{label}, code after {GAP} idle cycles", "000000", first[2:])
-            if samples is None:
-                continue
-            finished = bench.tuner.finished
-            bench.check(f"{label}, calibration begun after the restart and finished", True,
-                        bool(finished) and finished[-1][0] > restarted)
-            bench.check(f"{label}, code when ready", code_text(bench.tuner.code), samples[2:])
+            bench.check_result(label, samples, restarted)
 
         # a second restart four cycles after the first, before its calibration ends
         bench.tuner.fall = SHORT_FALL
         label = f"sclk {period} ns, two restarts"
         await bench.send(tuning_frame(RESTART), f"{label}, first restart")
         first, samples, restarted = await bench.restart_and_poll(label)
-        if samples is not None:
-            finished = bench.tuner.finished
-            bench.check(f"{label}, calibration begun after the second restart and finished", True,
-                        bool(finished) and finished[-1][0] > restarted)
-            bench.check(f"{label}, code when ready", code_text(bench.tuner.code), samples[2:])
+        bench.check_result(label, samples, restarted)
         bench.tuner.fall = None
     bench.finish()
 
@@ -569,12 +569,7 @@ async def restart_at_done(dut):
             bench.check(f"{label}, ready in the first poll", "0", first[1])
             samples = await bench.poll(label)
             bench.check(f"{label}, ready within {POLLS} polls", True, samples is not None)
-            if samples is None:
-                continue
-            finished = bench.tuner.finished
-            bench.check(f"{label}, calibration begun after the second restart and finished", True,
-                        bool(finished) and finished[-1][0] > restarted)
-            bench.check(f"{label}, code when ready", code_text(bench.tuner.code), samples[2:])
+            bench.check_result(label, samples, restarted)
     bench.finish()
 
 
