@@ -142,7 +142,7 @@ Pins
      - asynchronous reset, active low, sets both channels to normal mode
    * - sclk
      - input
-     - serial clock, at most 10 MHz
+     - serial clock, at most 10 MHz, kept running after a restart frame (see Tuning frames)
    * - csn
      - input
      - frame select, active low
@@ -409,7 +409,7 @@ The port and the tuner run on unrelated clocks. Restart, force and release each 
      - 
      - 2 to 3
 
-To read the code after a restart, the tester sends the read frame once, then the restart frame, then read frames with four idle cycles between them until one shifts out done = 1 (at 10 MHz about eight polls of 1.2 us), whose code is the new result. To measure the corner at a chosen code, it sends a force frame and ignores the signal path for 1 us after the code lines change, as after a calibration (see Limits of use), then measures, sends the next force frame for the next code and ends with a release frame. A read frame followed by any frame shows the forced code and the mode view shows forced = 1. The tune bench of every corner reads the calibrated code over sdo with a read frame and a second frame and then forces 101010 through d_cosim, with the RTL of both controllers in Verilator (rows tune_readback and tune_force).
+To read the code after a restart, the tester sends the read frame once, then the restart frame, then read frames with four idle cycles between them until one shifts out done = 1 (at 10 MHz about eight polls of 1.2 us), whose code is the new result. sclk must keep running from the restart frame until done reads 1, with rising edges less than one calibration (140 clk periods) apart, because the port must see done low. A port that misses it shows done = 0 until the next restart frame or rst_n. To measure the corner at a chosen code, it sends a force frame and lets the signal path settle after the code lines change (see Limits of use), then measures, sends the next force frame for the next code and ends with a release frame. A read frame followed by any frame shows the forced code and the mode view shows forced = 1. The tune bench of every corner reads the calibrated code over sdo with a read frame and a second frame and then forces 101010 through d_cosim, with the RTL of both controllers in Verilator (rows tune_readback and tune_force).
 
 start may come from any clock domain. It passes two flops in kasbb_rctune, so a calibration begins on the third rising clk edge after start rises, and start must stay high for at least two clk periods and low for two before its next rising edge. rst_n resets both controllers. It returns both channels to normal mode, clears the force, the error and the tuning view, puts the code lines at 100000 at once and starts a calibration when it is released, so a reset of the test port also recalibrates the filter.
 
@@ -502,7 +502,7 @@ The calibration takes 142 reference periods after the release of rst_n, 8.89 us 
 2 MHz range
 -----------
 
-A 2 Mbps PHY puts its channels 2 MHz apart, so the channel has a second range at twice the corner, selected by wide. With wide high, kasbb_range turns off every B unit and B's fixed part, so each filter capacitor keeps only its A share (0.4771) at every code. The RC corner then rises by 2.096, and the excess over 2 pays the OTA's share, which roughly doubles with the corner (about 7.8 % against 4.0 % at 1 MHz). The code of the 1 MHz calibration serves both ranges, so a change of range needs no calibration, and the replica, the comparator and kasbb_rctune are the same. The SoC sets wide between packets. After a change the outputs step by up to 0.1 V for a few nanoseconds and the common mode settles within 10 mV in under 0.01 us (cmstart bench), so one microsecond of the signal path should be ignored, as after a calibration.
+A 2 Mbps PHY puts its channels 2 MHz apart, so the channel has a second range at twice the corner, selected by wide. With wide high, kasbb_range turns off every B unit and B's fixed part, so each filter capacitor keeps only its A share (0.4771) at every code. The RC corner then rises by 2.096, and the excess over 2 pays the OTA's share, which roughly doubles with the corner (about 7.8 % against 4.0 % at 1 MHz). The code of the 1 MHz calibration serves both ranges, so a change of range needs no calibration, and the replica, the comparator and kasbb_rctune are the same. The SoC sets wide between packets. After a change the outputs step by up to 0.1 V for a few nanoseconds and the common mode settles within 10 mV in under 0.01 us (cmstart bench), while a differential signal recovers with the filter's own step response, which lasts longer than 1 us.
 
 .. list-table:: 2 MHz range (extracted run, each corner calibrated at its own temperature, code of that calibration)
    :header-rows: 1
@@ -700,6 +700,8 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
      - 
      - 
 
+The test-pin figures come from a transient at ngspice's default tolerances, which solve the input-short operating point only loosely, so they are approximate and the tt figure reads low.
+
 The phase margins are the worst of normal, stage-1 observe and stage-2 observe mode at codes 0 and 63 in both ranges. The settling figure is the worst of four rail cases, a power-up from 0 V, two code steps from mid-scale to either end of the bank and two changes of wide. Magic writes each finger of the drawn OTA as a device of its own with its own mismatch draw. The model with an ideal OTA gives 1.040 MHz at tt, 4.2 % above the transistors, so the OTA's measured open loop is needed to meet the 3 % row.
 
 .. list-table:: Differential input impedance and attenuation (ac bench of the extracted run, tuned code)
@@ -820,7 +822,7 @@ Limits of use
 
 The tuning loop covers the kit's R and C spread with 3 LSB to spare at the worst ends of the signed-off box (code 3 at slow and 85 C, tune bench) and 2 LSB at the crossed corners of doc/crossed.rst. Untuned, the corner would leave the 0.75 to 1.25 MHz window at the other end of the temperature range (0.738 MHz at slow and 85 C, 1.296 MHz at fast and -40 C, before the banks), because the sheet resistance and capacitance corners alone span 1.674 to 1. A process or temperature beyond the box drives the code to an end of the bank, which range reports, and the corner then follows the spread again, in both ranges.
 
-The tuned corner holds to 0.97 to 1.03 MHz (1.94 to 2.06 MHz) only near the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 73 mV at tt and a change of wide by up to 10 mV, each back within 10 mV in under 0.01 us. The signal path should be ignored for 1 us after done or after a change of wide.
+The tuned corner holds to 0.97 to 1.03 MHz (1.94 to 2.06 MHz) only near the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 73 mV at tt and a change of wide by up to 10 mV, each back within 10 mV in under 0.01 us. The 1 us after done or after a change of wide covers the common mode only. A differential signal is still settling then, because the units that switch on reconnect holding the charge of their off state.
 
 Every switched bank unit has a second switch that ties its inner node to its own plate while the unit is off, so an off unit carries no signal. The two-tone IM3 at tt is -85.4 dBc at code 25, the fixed-capacitor figure before the banks, and at slow and 85 C (code 3, nearly every unit off) the figure is set by the output swing, as a run with ideal bank switches shows (-75.80 against -75.82 dBc, outside CI).
 

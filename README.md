@@ -42,6 +42,8 @@ Every -3 dB, noise and IM3 figure is the tuned corner. The ac, noise and model b
 | Test-pin offset match at fast on 1.62 V, worst of 20 | 100 uV | | | 82 uV | | | | testmode |
 | Supply current | 2.5 mA | 1.34 mA | | | | | | supply |
 
+The test-pin figures come from a transient at ngspice's default tolerances, which solve the input-short operating point only loosely, so they are approximate and the tt figure reads low.
+
 The tuning loop and the 2 MHz range have rows of the project's own in signoff/kasbb.toml, judged in the same run.
 
 | Row | Limit | Result | Bench |
