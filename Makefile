@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/kasbb.toml
 BENCHES = ac range tune comparator ota loop cmstart im3 noise offset testmode supply model logic
@@ -13,6 +14,10 @@ VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 gds:
 	$(KLAYOUT_PYTHON) layout/kasbb_ota.py build/gds/kasbb_ota.gds
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/kasbb_ota_lef.tcl \
+	  > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	@test -s build/lef/kasbb_ota.lef || { cat build/lef/magic.log; exit 1; }
 
 # Verilator, because an Icarus model cannot start again in the analyses that follow a
 # calibration and ngspice then reports mismatched ports. vlnggen names the library after

@@ -815,7 +815,7 @@ kasbb_ota is the one drawn block. The input pair (640/0.2 um a side) sits in wea
    └────────────────────────────────────────────────────────┘  0
    0                                                  101.6 um
 
-The cell is 101.6 um by 217.6 um (22,111 um2). From the bottom, the rows are the output nfets (common centroid ABBAABBA), the first-stage loads (ABBA), the CMFB diodes (ABBA), the two cascodes in the wells of their own sources, the input pair as (ABBA) x 8 two-finger units with a dummy at each end in its own n-well, the CMFB pair as (ABBA) x 6 with dummies in its own well on vdd, and one mirror-symmetric row of every pfet on ib. The poly resistors and the MIM capacitors lie above them. Every row has its own tap ring. Magic DRC, KLayout DRC and netgen LVS are clean in ``signoff run signoff/kasbb_ota.toml``, which also holds the gain row on the extracted OTA (80.1 dB at fast).
+The cell is 101.6 um by 217.6 um (22,111 um2). From the bottom, the rows are the output nfets (common centroid ABBAABBA), the first-stage loads (ABBA), the CMFB diodes (ABBA), the two cascodes in the wells of their own sources, the input pair as (ABBA) x 8 two-finger units with a dummy at each end in its own n-well, the CMFB pair as (ABBA) x 6 with dummies in its own well on vdd, and one mirror-symmetric row of every pfet on ib. The poly resistors and the MIM capacitors lie above them. Every row has its own tap ring. Magic DRC, KLayout DRC and netgen LVS are clean in ``signoff run signoff/kasbb_ota.toml``, which also judges the LEF abstract that Magic writes from the GDS against the layout and holds the gain row on the extracted OTA (80.1 dB at fast).
 
 Limits of use
 -------------

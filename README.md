@@ -87,9 +87,9 @@ Eight planted faults are checked in the extracted run and in signoff/kasbb_ota.t
 
 ![kasbb_ota](doc/kasbb_ota_layout.png)
 
-layout/kasbb_ota.py draws kasbb_ota on the kit's layers with klayout.db, and `make gds` writes build/gds/kasbb_ota.gds. The cell is 101.6 um by 217.6 um (22,111 um2 in the lvs check). From the bottom, the rows are the output nfets (xm6/xm7, common centroid ABBAABBA), the first-stage loads (xm3/xm4, ABBA, low-vt), the CMFB diodes (xmda/xmdb, ABBA, low-vt), the two cascodes in the wells of their own sources, the input pair (xm1/xm2 as (ABBA) x 8 two-finger units, one dummy at each end, in its own n-well on the tail), the CMFB pair (xmea/xmeb, (ABBA) x 6 with dummies, in its own well on vdd) and one mirror-symmetric row of every pfet on ib. Above them lie the poly resistors, with the sense resistors folded into nine strips each, and the MIM capacitors, the Miller pairs at the sides and the sense leads at the centre. Each row sits in its own tap ring and brings its nets out on met2 rails, and met3 trunks, mirrored about the centre line, join the rows. `make picture` renders doc/kasbb_ota_layout.png from the GDS.
+layout/kasbb_ota.py draws kasbb_ota on the kit's layers with klayout.db, and `make gds` writes build/gds/kasbb_ota.gds and then, by layout/kasbb_ota_lef.tcl in Magic, its LEF abstract build/lef/kasbb_ota.lef, in which each port is a pin on the metal of its own net, in the order of the schematic's port list, and every other piece of metal is an obstruction. The cell is 101.6 um by 217.6 um (22,111 um2 in the lvs check). From the bottom, the rows are the output nfets (xm6/xm7, common centroid ABBAABBA), the first-stage loads (xm3/xm4, ABBA, low-vt), the CMFB diodes (xmda/xmdb, ABBA, low-vt), the two cascodes in the wells of their own sources, the input pair (xm1/xm2 as (ABBA) x 8 two-finger units, one dummy at each end, in its own n-well on the tail), the CMFB pair (xmea/xmeb, (ABBA) x 6 with dummies, in its own well on vdd) and one mirror-symmetric row of every pfet on ib. Above them lie the poly resistors, with the sense resistors folded into nine strips each, and the MIM capacitors, the Miller pairs at the sides and the sense leads at the centre. Each row sits in its own tap ring and brings its nets out on met2 rails, and met3 trunks, mirrored about the centre line, join the rows. `make picture` renders doc/kasbb_ota_layout.png from the GDS.
 
-signoff/kasbb_ota.toml checks the drawn OTA alone: Magic and KLayout DRC, LVS by Magic and netgen, and the gain row on its extracted netlist. The planted fault pair_well_on_vdd straps the input pair's well ring to vdd in the drawing and is caught by lvs.
+signoff/kasbb_ota.toml checks the drawn OTA alone: Magic and KLayout DRC, LVS by Magic and netgen, the LEF abstract against the layout, and the gain row on its extracted netlist. The planted fault pair_well_on_vdd straps the input pair's well ring to vdd in the drawing and is caught by lvs.
 
 ## Use
 
@@ -104,7 +104,7 @@ make test    # pytest, the GDS, signoff run on both configurations, then the ope
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop, the 2 MHz range and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The list holds no failing row now, only the drawn stage networks, which are not built yet.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout), Icarus Verilog, Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, control, cocotb, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run` judges every row of signoff/kasbb.limits.toml over the corners and the mismatch samples, with the rows of the tuning loop, the 2 MHz range and the two rows at crossed conditions that signoff/kasbb.toml adds, and signoff/kasbb_ota.toml adds DRC, LVS, the LEF abstract and the extracted gain row of the drawn OTA. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The list holds no failing row now, only the drawn stage networks, which are not built yet.
 
 ## Build notes
 
