@@ -649,7 +649,7 @@ Two runs give the figures below. Extracted is ``signoff run signoff/kasbb.toml``
      - 10 us
      - extracted
      - 0.58 us
-     - 0.95 us
+     - 0.93 us
      - 0.50 us
    * - Two-tone IM3, 0.5 Vppd a tone
      - -60 dBc (stretch -70 dBc on the model)

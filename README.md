@@ -35,7 +35,7 @@ Every -3 dB, noise and IM3 figure is the tuned corner. The ac, noise and model b
 | Phase margin, stage 1 common mode | 55 deg | 69.8 deg | 73.6 deg | 66.9 deg | | | | loop |
 | Phase margin, stage 2 common mode | 55 deg | 67.7 deg | 71.5 deg | 65.3 deg | | | | loop |
 | OTA DC gain, CMFB closed, unloaded | 60 dB | 84.1 dB | 86.3 dB | 80.1 dB | | | | ota |
-| CMFB settling, either rail, power-up, code or range step | 10 us | 0.58 us | 0.95 us | 0.50 us | | | | cmstart |
+| CMFB settling, either rail, power-up, code or range step | 10 us | 0.58 us | 0.93 us | 0.50 us | | | | cmstart |
 | Two-tone IM3, 0.5 Vppd a tone | -60 dBc (stretch -70 dBc on the model) | -85.4 dBc | -74.8 dBc | -86.5 dBc | -80.4 dBc | -79.7 dBc | -80.3 dBc | im3, model |
 | Input noise, 10 kHz to 1 MHz, 27 C and 85 C | 45 uV | 31.2, 34.8 uV | | | 30.5 uV (27 C) | | | noise, model |
 | Test-pin offset match, worst of 20 samples | 100 uV | 56 uV | | | | | | testmode |
