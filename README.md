@@ -98,7 +98,7 @@ make run     # every bench at tt side by side, a line as each ends, then the tab
 make test    # pytest, the GDS, signoff run on both configurations, then the open items
 ```
 
-`make run` runs every bench at tt through bench/typical.py, side by side under a cap of JOBS cores (8 by default), each in build/run/BENCH, and prints a line as each bench finishes. Its table leaves out the f3db and 2 MHz mismatch rows and takes offset, testmode and the comparator from 5 samples instead of 30 or 20, which the table says. It took 5.0 minutes and 31 CPU-minutes on 8 cores for this release, set by the im3 runs of about 5 minutes each. `make test` runs the full counts.
+`make run` runs every bench at tt through bench/typical.py, side by side under a cap of JOBS cores (8 by default), each in build/run/BENCH, and prints a line as each bench finishes. Its table leaves out the f3db and 2 MHz mismatch rows and takes offset, testmode and the comparator from 5 samples instead of 30 or 20, which the table says. It took 5.0 minutes and 31 CPU-minutes on 8 cores on a clean clone of 0519db9, whose decks are those of this release, set by the im3 runs of about 5 minutes each. `make test` runs the full counts.
 
 `make op` prints the operating point of every OTA device at tt, slow and fast from the schematic, since an extracted netlist renumbers its devices. `make cosim` builds build/cosim/kasbb_cosim.so with Verilator through ngspice's vlnggen script, from bench/kasbb_cosim.sv around rtl/kasbb_testctl.sv and rtl/kasbb_rctune.sv. Every deck that runs logic (testmode, tune and the calibrated ac, noise, im3 and model benches) loads that one library through d_cosim, and `make run` and `make signoff` build it first. Verilator is used because an Icarus model cannot start again in the analyses that follow a calibration. `make logic` and `make flow` run the controllers' benches and their OpenROAD flow alone. `make sweep` and `make plots` remake doc/sweep.rst and the datasheet's curves (`python3 model/plots.py --from build/signoff/kasbb` draws them from a finished sign-off run instead), and `make crossed` runs the crossed corners into build/crossed/ (`make crossed CROSSED_BENCHES="ac tune" CROSSED_SAMPLES="--samples 0"` the tuned corner alone). .ci/run installs Icarus, Verilator and g++ where they are missing and the Python packages of requirements.txt, and calls `make test`.
 
@@ -108,46 +108,46 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 
 ## Build notes
 
-CI runs `bash .ci/run`, which installs what it needs and calls `make test`. On this machine's 8 cores a clean clone of commit d7a0024 with an empty HOME took 23.6 minutes and 155 CPU-minutes of user time, and the results above come from that run. The simulation runs in the table below add up to 160 minutes, each counted from the creation of its log to its last line. The table gives the time of each bench's runs in that run, read by `python3 bench/cpu_table.py build/signoff/kasbb` from the creation and last write of each run's log. Every ngspice run is one thread, so its time is its CPU time while it has a core to itself. Planted faults rerun their row at every corner, one corner after another, after every other check. The im3 bench counts its post script as a run of its own. The same benches took about 15 % longer than in the run of the release before (im3 51.1 against 45.9 minutes, ac 35.8 against 29.7) with decks that this release did not change, so most of the rise does not come from the tuning frames, which add about 4 minutes (the logic bench and its three faults, and the longer tune runs).
+CI runs `bash .ci/run`, which installs what it needs and calls `make test`. On this machine's 8 cores a clean clone of commit 7d2350e with an empty HOME took 19.9 minutes and 128 CPU-minutes of user time, and the results above come from that run. The simulation runs in the table below add up to 138 minutes, each counted from the creation of its log to its last line. The table gives the time of each bench's runs in that run, read by `python3 bench/cpu_table.py build/signoff/kasbb` from the creation and last write of each run's log. Every ngspice run is one thread, so its time is its CPU time while it has a core to itself. Planted faults rerun their row at every corner, one corner after another, after every other check. The im3 bench counts its post script as a run of its own. The same decks added up to 160, 151 and 138 minutes in the clean-clone runs of d7a0024, 15d74e7 and 7d2350e, so the time of one deck moves from run to run on this machine (im3 51.1, 51.7 and 43.8 minutes, comparator 10.2, 9.3 and 6.1).
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
-| im3 | 18 | 51.1 | 361 |
-| ac | 42 | 35.8 | 132 |
-| testmode | 40 | 17.5 | 30 |
-| comparator | 30 | 10.2 | 24 |
-| loop | 3 | 8.9 | 212 |
-| flow | 1 | 5.5 | 331 |
-| offset | 30 | 4.8 | 11 |
-| cmstart | 3 | 4.5 | 94 |
-| fault cmfb_inputs_swapped: cmstart | 3 | 3.8 | 88 |
-| fault stage2_r1_r3_swapped: model | 3 | 2.3 | 52 |
-| model | 3 | 2.0 | 41 |
-| tune | 9 | 2.0 | 15 |
-| fault testctl_busy_unset: logic | 1 | 1.5 | 88 |
-| fault testctl_key_110: logic | 1 | 1.5 | 88 |
-| fault range_bfixed_on_wide: range | 3 | 1.4 | 30 |
-| fault tune_comparator_swapped: tune | 6 | 1.4 | 16 |
-| fault rctune_keep_on_low: logic | 1 | 1.4 | 86 |
-| range | 3 | 1.4 | 30 |
-| logic | 1 | 1.0 | 62 |
-| noise | 2 | 0.8 | 25 |
-| supply | 1 | 0.7 | 44 |
-| ota | 3 | 0.1 | 4 |
-| fault stage2_r1_r3_swapped: run | 2 | 0.1 | 7 |
-| fault cmfb_inputs_swapped: run | 2 | 0.1 | 7 |
-| fault range_bfixed_on_wide: run | 2 | 0.1 | 7 |
-| cells | 2 | 0.1 | 6 |
-| fault cmfb_inputs_swapped: other | 2 | 0.0 | 2 |
-| fault testctl_busy_unset: other | 1 | 0.0 | 0 |
-| fault tune_comparator_swapped: other | 1 | 0.0 | 0 |
-| fault testctl_key_110: other | 1 | 0.0 | 0 |
-| fault range_bfixed_on_wide: other | 1 | 0.0 | 0 |
-| fault rctune_keep_on_low: other | 1 | 0.0 | 0 |
-| fault stage2_r1_r3_swapped: other | 1 | 0.0 | 0 |
-| all | 223 | 160.3 | 361 |
+| im3 | 18 | 43.8 | 378 |
+| ac | 42 | 34.3 | 136 |
+| testmode | 40 | 14.9 | 29 |
+| loop | 3 | 8.7 | 211 |
+| comparator | 30 | 6.1 | 14 |
+| flow | 1 | 5.3 | 316 |
+| offset | 30 | 4.5 | 10 |
+| cmstart | 3 | 4.3 | 90 |
+| model | 3 | 2.4 | 49 |
+| fault cmfb_inputs_swapped: cmstart | 3 | 2.1 | 45 |
+| tune | 9 | 1.8 | 28 |
+| fault stage2_r1_r3_swapped: model | 3 | 1.3 | 27 |
+| range | 3 | 1.2 | 27 |
+| logic | 1 | 1.2 | 72 |
+| noise | 2 | 1.0 | 31 |
+| supply | 1 | 0.8 | 48 |
+| fault tune_comparator_swapped: tune | 6 | 0.7 | 7 |
+| fault testctl_key_110: logic | 1 | 0.7 | 42 |
+| fault testctl_busy_unset: logic | 1 | 0.7 | 41 |
+| fault range_bfixed_on_wide: range | 3 | 0.7 | 16 |
+| fault rctune_keep_on_low: logic | 1 | 0.7 | 39 |
+| ota | 3 | 0.2 | 4 |
+| cells | 2 | 0.1 | 5 |
+| fault range_bfixed_on_wide: run | 2 | 0.1 | 4 |
+| fault cmfb_inputs_swapped: run | 2 | 0.1 | 4 |
+| fault stage2_r1_r3_swapped: run | 2 | 0.1 | 4 |
+| fault cmfb_inputs_swapped: other | 2 | 0.1 | 3 |
+| fault tune_comparator_swapped: other | 1 | 0.0 | 1 |
+| fault testctl_key_110: other | 1 | 0.0 | 1 |
+| fault stage2_r1_r3_swapped: other | 1 | 0.0 | 1 |
+| fault testctl_busy_unset: other | 1 | 0.0 | 1 |
+| fault rctune_keep_on_low: other | 1 | 0.0 | 1 |
+| fault range_bfixed_on_wide: other | 1 | 0.0 | 1 |
+| all | 223 | 137.7 | 378 |
 
-The fault rows are the reruns of the planted faults, and the "run" rows of each fault are its extraction of the drawn OTA. On a 2-core machine the same run would take about 80 minutes.
+The fault rows are the reruns of the planted faults, and the "run" rows of each fault are its extraction of the drawn OTA. On a 2-core machine the same run would take about 70 minutes, an estimate from the CPU time, not a run.
 
 ## Ports of kasbb_channel
 
