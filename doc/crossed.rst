@@ -55,7 +55,7 @@ The three signed-off corners move process, supply, temperature and the passives 
 Results
 -------
 
-The figures below come from the run after the CMFB change described in doc/failures.rst. Mismatch rows use the same seeds as the signed-off run, 30 samples for the offset and 20 for the test-pin match. The test-pin match was also run at 1.62 V at each corner, where its worst sample is 72.9 uV. The -3 dB frequency is also given at both ends of the temperature range, which the f3db_temperature row asks for.
+The figures below come from the run after the CMFB change described in doc/failures.rst. Mismatch rows use the same seeds as the signed-off run, 30 samples for the offset and 20 for the test-pin match. The test-pin match was also run at 1.62 V at each corner. Its figures come from a transient at ngspice's default tolerances, which solve the input-short operating point only loosely, so they are approximate, and solved to convergence the match misses 100 uV at slow_hot. The -3 dB frequency is also given at both ends of the temperature range, which the f3db_temperature row asks for.
 
 .. list-table:: Results at the crossed corners
    :header-rows: 1
@@ -151,7 +151,7 @@ The figures below come from the run after the CMFB change described in doc/failu
      - 1.15
      - 1.14
    * - Test-pin offset match, worst of 20 (uV)
-     - 68.0
+     - missed
      - 46.8
      - 72.0
      - 49.9

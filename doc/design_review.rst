@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, T1 to T8 from the review of the plan for the RC tuning loop, U1 to U5 from the review of the plan for the second range and the test access, D1 to D9 from a designer's review of the built tuning loop (D3 to D9 are its lesser findings), V1 and V2 from the cocotb benches of the built tuning frames, and W1 from a reading of the datasheet.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken and the run that now covers it. Rows R1 to R10 come from the first review, S1 and S2 from a second reading of the plan, R11 to R13 from the review of the first channel, R14 to R18 from the review of the plans for the drawn OTA, the model and the test controller, T1 to T8 from the review of the plan for the RC tuning loop, U1 to U5 from the review of the plan for the second range and the test access, D1 to D9 from a designer's review of the built tuning loop (D3 to D9 are its lesser findings), V1 and V2 from the cocotb benches of the built tuning frames, W1 from a reading of the datasheet, and W2 from a reading of the crossed-corner record.
 
 .. list-table::
    :header-rows: 1
@@ -236,4 +236,9 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The datasheet and README claimed differential settling within 1 us of a code or wide step, done readable with sclk stopped after a restart, and an exact test-pin figure.
      - false documents
      - Wording corrected.
+     - no project run
+   * - W2
+     - The crossed-corner record gave the test-pin match as held at slow_hot (68.0 uV) from a loose transient, where converged operating points miss 100 uV.
+     - false document
+     - Record says missed there.
      - no project run
