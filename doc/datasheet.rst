@@ -502,7 +502,7 @@ The calibration takes 142 reference periods after the release of rst_n, 8.89 us 
 2 MHz range
 -----------
 
-A 2 Mbps PHY puts its channels 2 MHz apart, so the channel has a second range at twice the corner, selected by wide. With wide high, kasbb_range turns off every B unit and B's fixed part, so each filter capacitor keeps only its A share (0.4771) at every code. The RC corner then rises by 2.096, and the excess over 2 pays the OTA's share, which roughly doubles with the corner (about 7.8 % against 4.0 % at 1 MHz). The code of the 1 MHz calibration serves both ranges, so a change of range needs no calibration, and the replica, the comparator and kasbb_rctune are the same. The SoC sets wide between packets. After a change the outputs step by up to 0.1 V for a few nanoseconds and the common mode settles within 10 mV in under 0.01 us (cmstart bench), while a differential signal recovers with the filter's own step response, which lasts longer than 1 us.
+A 2 Mbps PHY puts its channels 2 MHz apart, so the channel has a second range at twice the corner, selected by wide. With wide high, kasbb_range turns off every B unit and B's fixed part, so each filter capacitor keeps only its A share (0.4771) at every code. The RC corner then rises by 2.096, and the excess over 2 pays the OTA's share, which roughly doubles with the corner (about 7.8 % against 4.0 % at 1 MHz). The code of the 1 MHz calibration serves both ranges, so a change of range needs no calibration, and the replica, the comparator and kasbb_rctune are the same. The SoC sets wide between packets. After a change the outputs step by up to 0.1 V for a few nanoseconds and the common mode settles within 10 mV in under 0.01 us (cmstart bench). A differential signal takes longer (see Limits of use).
 
 .. list-table:: 2 MHz range (extracted run, each corner calibrated at its own temperature, code of that calibration)
    :header-rows: 1
@@ -822,7 +822,7 @@ Limits of use
 
 The tuning loop covers the kit's R and C spread with 3 LSB to spare at the worst ends of the signed-off box (code 3 at slow and 85 C, tune bench) and 2 LSB at the crossed corners of doc/crossed.rst. Untuned, the corner would leave the 0.75 to 1.25 MHz window at the other end of the temperature range (0.738 MHz at slow and 85 C, 1.296 MHz at fast and -40 C, before the banks), because the sheet resistance and capacitance corners alone span 1.674 to 1. A process or temperature beyond the box drives the code to an end of the bank, which range reports, and the corner then follows the spread again, in both ranges.
 
-The tuned corner holds to 0.97 to 1.03 MHz (1.94 to 2.06 MHz) only near the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 73 mV at tt and a change of wide by up to 10 mV, each back within 10 mV in under 0.01 us. The 1 us after done or after a change of wide covers the common mode only. A differential signal is still settling then, because the units that switch on reconnect holding the charge of their off state.
+The tuned corner holds to 0.97 to 1.03 MHz (1.94 to 2.06 MHz) only near the temperature of its calibration, and drifts by about -0.055 %/K after it (see RC tuning for the restart rule). A calibration in operation changes the code once, when done rises. In the cmstart bench a step of the code from mid-scale to 63 moves the output common mode by up to 73 mV at tt and a change of wide by up to 10 mV, each back within 10 mV in under 0.01 us. That bench reads the common mode only. A differential signal settles after done or a change of wide with the filter's own step response, and the units that switch on reconnect holding the charge of their off state. No bench of the project measures how long the differential signal takes to settle.
 
 Every switched bank unit has a second switch that ties its inner node to its own plate while the unit is off, so an off unit carries no signal. The two-tone IM3 at tt is -85.4 dBc at code 25, the fixed-capacitor figure before the banks, and at slow and 85 C (code 3, nearly every unit off) the figure is set by the output swing, as a run with ideal bank switches shows (-75.80 against -75.82 dBc, outside CI).
 
