@@ -108,46 +108,46 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 
 ## Build notes
 
-CI runs `bash .ci/run`, which installs what it needs and calls `make test`. On this machine's 8 cores a clean clone of commit 7d2350e with an empty HOME took 19.9 minutes and 128 CPU-minutes of user time, and the results above come from that run. The simulation runs in the table below add up to 138 minutes, each counted from the creation of its log to its last line. The table gives the time of each bench's runs in that run, read by `python3 bench/cpu_table.py build/signoff/kasbb` from the creation and last write of each run's log. Every ngspice run is one thread, so its time is its CPU time while it has a core to itself. Planted faults rerun their row at every corner, one corner after another, after every other check. The im3 bench counts its post script as a run of its own. The same decks added up to 160, 151 and 138 minutes in the clean-clone runs of d7a0024, 15d74e7 and 7d2350e, so the time of one deck moves from run to run on this machine (im3 51.1, 51.7 and 43.8 minutes, comparator 10.2, 9.3 and 6.1).
+CI runs `bash .ci/run`, which installs what it needs and calls `make test`. On this machine's 8 cores a clean clone of commit 9d339d2 with an empty HOME took 11.8 minutes and 74 CPU-minutes of user time, and the results above come from that run. The simulation runs in the table below add up to 77 minutes, each counted from the creation of its log to its last line. The table gives the time of each bench's runs in that run, read by `python3 bench/cpu_table.py build/signoff/kasbb` from the creation and last write of each run's log. Every ngspice run is one thread, so its time is its CPU time while it has a core to itself. Planted faults rerun their row at every corner, one corner after another, after every other check. The im3 bench counts its post script as a run of its own. The same decks added up to 160, 151, 138, 73 and 77 minutes in the clean-clone runs of d7a0024, 15d74e7, 7d2350e, 90c893d and 9d339d2, and the whole run took 23.6, 22.8, 19.9, 10.9 and 11.8 minutes, so the speed of this machine moves by about a factor of two from one run to another (im3 51.1, 51.7, 43.8, 22.4 and 24.3 minutes).
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
-| im3 | 18 | 43.8 | 378 |
-| ac | 42 | 34.3 | 136 |
-| testmode | 40 | 14.9 | 29 |
-| loop | 3 | 8.7 | 211 |
-| comparator | 30 | 6.1 | 14 |
-| flow | 1 | 5.3 | 316 |
-| offset | 30 | 4.5 | 10 |
-| cmstart | 3 | 4.3 | 90 |
-| model | 3 | 2.4 | 49 |
-| fault cmfb_inputs_swapped: cmstart | 3 | 2.1 | 45 |
-| tune | 9 | 1.8 | 28 |
-| fault stage2_r1_r3_swapped: model | 3 | 1.3 | 27 |
-| range | 3 | 1.2 | 27 |
-| logic | 1 | 1.2 | 72 |
-| noise | 2 | 1.0 | 31 |
-| supply | 1 | 0.8 | 48 |
-| fault tune_comparator_swapped: tune | 6 | 0.7 | 7 |
-| fault testctl_key_110: logic | 1 | 0.7 | 42 |
-| fault testctl_busy_unset: logic | 1 | 0.7 | 41 |
+| im3 | 18 | 24.3 | 175 |
+| ac | 42 | 15.3 | 55 |
+| testmode | 40 | 8.5 | 16 |
+| comparator | 30 | 7.0 | 16 |
+| loop | 3 | 3.3 | 87 |
+| offset | 30 | 2.5 | 7 |
+| flow | 1 | 2.4 | 144 |
+| fault cmfb_inputs_swapped: cmstart | 3 | 2.1 | 53 |
+| cmstart | 3 | 1.9 | 42 |
+| fault stage2_r1_r3_swapped: model | 3 | 1.3 | 28 |
+| model | 3 | 1.3 | 26 |
+| tune | 9 | 1.0 | 8 |
+| fault tune_comparator_swapped: tune | 6 | 0.8 | 9 |
+| fault testctl_key_110: logic | 1 | 0.8 | 48 |
+| fault testctl_busy_unset: logic | 1 | 0.8 | 47 |
+| fault rctune_keep_on_low: logic | 1 | 0.7 | 44 |
 | fault range_bfixed_on_wide: range | 3 | 0.7 | 16 |
-| fault rctune_keep_on_low: logic | 1 | 0.7 | 39 |
-| ota | 3 | 0.2 | 4 |
-| cells | 2 | 0.1 | 5 |
+| logic | 1 | 0.7 | 39 |
+| range | 3 | 0.5 | 10 |
+| noise | 2 | 0.4 | 12 |
+| supply | 1 | 0.4 | 23 |
+| ota | 3 | 0.1 | 2 |
 | fault range_bfixed_on_wide: run | 2 | 0.1 | 4 |
-| fault cmfb_inputs_swapped: run | 2 | 0.1 | 4 |
 | fault stage2_r1_r3_swapped: run | 2 | 0.1 | 4 |
 | fault cmfb_inputs_swapped: other | 2 | 0.1 | 3 |
-| fault tune_comparator_swapped: other | 1 | 0.0 | 1 |
-| fault testctl_key_110: other | 1 | 0.0 | 1 |
-| fault stage2_r1_r3_swapped: other | 1 | 0.0 | 1 |
+| cells | 2 | 0.1 | 2 |
+| fault cmfb_inputs_swapped: run | 2 | 0.1 | 3 |
 | fault testctl_busy_unset: other | 1 | 0.0 | 1 |
-| fault rctune_keep_on_low: other | 1 | 0.0 | 1 |
+| fault testctl_key_110: other | 1 | 0.0 | 1 |
 | fault range_bfixed_on_wide: other | 1 | 0.0 | 1 |
-| all | 223 | 137.7 | 378 |
+| fault stage2_r1_r3_swapped: other | 1 | 0.0 | 1 |
+| fault tune_comparator_swapped: other | 1 | 0.0 | 1 |
+| fault rctune_keep_on_low: other | 1 | 0.0 | 1 |
+| all | 223 | 77.1 | 175 |
 
-The fault rows are the reruns of the planted faults, and the "run" rows of each fault are its extraction of the drawn OTA. On a 2-core machine the same run would take about 70 minutes, an estimate from the CPU time, not a run.
+The fault rows are the reruns of the planted faults, and the "run" rows of each fault are its extraction of the drawn OTA. On a 2-core machine the same run would take about 40 minutes at the speed of this run and about 80 minutes at the speed of the slowest run above, an estimate from the CPU time, not a run.
 
 ## Ports of kasbb_channel
 
